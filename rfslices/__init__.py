@@ -1,0 +1,1 @@
+"""hub-regfile-slices: hardened register-file slices for IHP SG13G2."""

@@ -1,0 +1,213 @@
+"""rfs_plain_bit: the plain reference bit cell (architecture 5.2).
+
+Q/QB cross-coupled inverters, NMOS write access Q-WBLa and QB-WBLBb gated by WWL, and two
+tri-state read drivers (RBL's from QB on both gates, RBLB's from Q), gated by RWL/RWLB.
+WBLc and WBLBd pass through on their tracks. Tapless; same pins, tracks and height as
+rfs_dice_bit.
+
+Floorplan, left to right (x in um from the slice's left edge):
+  S_A  storage strip  NMOS: WBLa | A1 | Q | N1 | VSS | N2 | QB | A2 | WBLBb
+                      PMOS:           Q | P1 | VDD | P2 | QB
+  R    read strip     NMOS: RBL | dQB | nr1 | RWL | VSS | RWL | nr2 | dQ | RBLB
+                      PMOS: RBL | dQB | pr1 | RWLB | VDD | RWLB | pr2 | dQ | RBLB
+  slot C  empty: rfs_dice_bit puts its second storage strip here; WBLc and WBLBd pass over.
+Every track is the template's. Gate contacts sit in the band between NMOS and PMOS on two
+Metal1 tracks (lower: gates reached from the NMOS side; upper: from the PMOS side), except
+the access gates, contacted below their diffusion. Metal2 carries the bit lines and short
+hops; Metal3 the word lines and Q's hop over the read strip.
+"""
+from __future__ import annotations
+
+from ..layout import Slice, Strip
+from ..template import BITLINES, WORDLINES, Template
+
+NAME = "rfs_plain_bit"
+CLASS = "CORE"
+PINS = {
+    "WWL": ("INPUT", "SIGNAL"), "RWL": ("INPUT", "SIGNAL"), "RWLB": ("INPUT", "SIGNAL"),
+    "WBLa": ("INPUT", "SIGNAL"), "WBLc": ("INPUT", "SIGNAL"),
+    "WBLBb": ("INPUT", "SIGNAL"), "WBLBd": ("INPUT", "SIGNAL"),
+    "RBL": ("OUTPUT TRISTATE", "SIGNAL"), "RBLB": ("OUTPUT TRISTATE", "SIGNAL"),
+    "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+}
+
+# Device sizes (um). The access devices are longer than the pull-downs so that a word line
+# raised with both write lines high leaves the word in place (architecture 5.1).
+SIZES = {
+    "storage_n_w": 0.50, "access_l": 0.20, "l": 0.13,
+    "storage_p_w": 0.30,
+    "read_n_w": 0.70, "read_p_w": 0.64,
+}
+# Floorplan: first contact column of each strip, and the diffusion edges (um).
+PLAN = {
+    "sa_x": 0.37, "r_x": 3.08,
+    "n_top": 1.44,          # NW.d: 0.31 below the NWell edge at 1.75
+    "p_bottom": 2.36,       # two gate-contact tracks between n_top and p_bottom
+}
+# The two Metal1 tracks of the band, as offsets from the diffusion edges (Cnt.e 0.14 from
+# Activ to a poly contact, Cont 0.16).
+LOWER_OFS = 0.14 + 0.08     # contact centre above n_top
+UPPER_OFS = 0.14 + 0.08     # contact centre below p_bottom
+PAD_H = 0.21                # Metal1 pad height that holds a Via1 with side enclosure
+BOTTOM_PAD_Y = 0.505        # via/contact centre of the pads below the NMOS diffusion
+EDGE = 0.11                 # inner Metal2 keeps M2.b/2 (0.105) from the top and bottom edges
+M2_MIN_LEN = 0.72           # M2.d: 0.144 um2 of a 0.2 um wire
+
+
+def build(tpl: Template) -> Slice:
+    W = tpl.bit_width
+    H = tpl.height
+    sl = Slice(NAME, W, tpl)
+    s = SIZES
+    l, la = s["l"], s["access_l"]
+    n_top, p_bot = PLAN["n_top"], PLAN["p_bottom"]
+    y_lo = round(n_top + LOWER_OFS, 3)      # lower band track (contact/via centre)
+    y_up = round(p_bot - UPPER_OFS, 3)      # upper band track
+    bl = tpl["bitlines"]
+    wl = tpl["wordlines"]
+
+    # --- transistors -------------------------------------------------------------------
+    sa_n = Strip(sl, "sg13_lv_nmos", s["storage_n_w"], round(n_top - s["storage_n_w"], 3),
+                 PLAN["sa_x"], [la, l, l, la])
+    c_wbla, c_q, c_vss, c_qb, c_wblbb = sa_n.contacts
+    g_a1, g_n1, g_n2, g_a2 = sa_n.gates
+    sa_p = Strip(sl, "sg13_lv_pmos", s["storage_p_w"], p_bot, c_q, [l, l])
+    assert sa_p.contacts == [c_q, c_vss, c_qb] and sa_p.gates == [g_n1, g_n2]
+    r_n = Strip(sl, "sg13_lv_nmos", s["read_n_w"], round(n_top - s["read_n_w"], 3),
+                PLAN["r_x"], [l, l, l, l])
+    r_p = Strip(sl, "sg13_lv_pmos", s["read_p_w"], p_bot, PLAN["r_x"], [l, l, l, l])
+    c_rbl, c_nr1, c_rvss, c_nr2, c_rblb = r_n.contacts
+    g_dqb, g_rwl1, g_rwl2, g_dq = r_n.gates
+
+    # --- wells and implants (the template's edges) ---------------------------------------
+    nw = tpl["nwell"]
+    sl.box("NWell", -nw["overhang_um"], nw["bottom_um"], W + nw["overhang_um"], nw["top_um"])
+    ov = tpl.get("psd", "overhang_um")
+    for lo, hi in (tpl.get("psd", "pmos_um"), tpl.get("psd", "tie_um")):
+        sl.box("pSD", -ov, lo, W + ov, hi)
+
+    # --- rails -------------------------------------------------------------------------
+    vss = tpl.get("rails", "vss_um")
+    vdd = tpl.get("rails", "vdd_um")
+    sl.box("Metal1", 0, vss[0], W, vss[1])
+    sl.box("Metal1", 0, vdd[0], W, vdd[1])
+    sl.pin("Metal1", "VSS", 0, vss[0], W, vss[1])
+    sl.pin("Metal1", "VDD", 0, vdd[0], W, vdd[1])
+    for x, strip in ((c_vss, sa_n), (c_rvss, r_n)):
+        sl.box("Metal1", x - 0.13, vss[1] - 0.01, x + 0.13, strip.m1[0] + 0.01)
+    for x, strip in ((c_vss, sa_p), (c_rvss, r_p)):
+        sl.box("Metal1", x - 0.13, strip.m1[1] - 0.01, x + 0.13, vdd[0] + 0.01)
+
+    # --- gates: poly joins and contacts ----------------------------------------------------
+    half = {la: la / 2, l: l / 2}
+    ext = 0.18                              # Gat.c: the generator's end cap
+    # Shared gates (NMOS and PMOS of one column): N1/P1 and dQB from below (lower track),
+    # N2/P2 and dQ from above (upper track).
+    for g in (g_n1, g_n2, g_dqb, g_dq):
+        sl.box("GatPoly", g - l / 2, n_top + ext - 0.01, g + l / 2, p_bot - ext + 0.01)
+    for g in (g_n1, g_dqb, g_rwl1, g_rwl2):
+        sl.box("GatPoly", g - l / 2, n_top + ext - 0.01, g + l / 2, y_lo)
+        sl.poly_contact(g, y_lo)
+    for g in (g_n2, g_dq, g_rwl1, g_rwl2):
+        sl.box("GatPoly", g - l / 2, y_up, g + l / 2, p_bot - ext + 0.01)
+        sl.poly_contact(g, y_up)
+    # Access gates, contacted below their diffusion.
+    yb = BOTTOM_PAD_Y
+    for g in (g_a1, g_a2):
+        sl.box("GatPoly", g - la / 2, yb, g + la / 2, sa_n.y0 - ext + 0.01)
+        sl.poly_contact(g, yb)
+
+    def lower_wire(x0, x1):
+        sl.box("Metal1", x0, y_lo - PAD_H / 2, x1, y_lo + PAD_H / 2)
+
+    def upper_wire(x0, x1):
+        sl.box("Metal1", x0, y_up - PAD_H / 2, x1, y_up + PAD_H / 2)
+
+    # --- storage nodes ---------------------------------------------------------------------
+    # QB: N1/P1 gate, NMOS QB (rises to the lower track), dQB gate; PMOS QB hops down on
+    # Metal2 to the lower track.
+    lower_wire(g_n1 - 0.145, g_dqb + 0.145)
+    sl.box("Metal1", c_qb - 0.13, sa_n.m1[1] - 0.01, c_qb + 0.13, y_lo)
+    y_qbp = round(sa_p.y0 + 0.20, 3)
+    sl.via("Metal1", "Metal2", c_qb, y_qbp)
+    sl.box("Metal1", c_qb - 0.145, y_qbp, c_qb + 0.145, y_qbp + 0.24)   # M1.d
+    sl.via("Metal1", "Metal2", c_qb, y_lo)
+    sl.vwire("Metal2", c_qb, y_lo - 0.145, y_qbp + 0.145, 0.20)
+    sl.node_label("Metal1", "QB", g_n1, y_lo)
+    # Q: PMOS Q drops to the upper track, NMOS Q hops up on Metal2; the upper wire reaches
+    # N2/P2, then Metal3 carries Q over the read strip to dQ.
+    q_stub_a = round(g_n1 + (g_n2 - g_n1) / 2 + 0.0, 3)
+    q_stub_a = 1.44 if abs(q_stub_a - 1.44) < 0.1 else q_stub_a
+    upper_wire(c_q - 0.13, g_n2 + 0.145)
+    sl.box("Metal1", c_q - 0.13, y_up, c_q + 0.13, sa_p.m1[0] + 0.01)
+    sl.via("Metal1", "Metal2", c_q, sa_n.mid)
+    sl.via("Metal1", "Metal2", c_q, y_up)
+    sl.vwire("Metal2", c_q, sa_n.mid - 0.145, y_up + 0.145, 0.20)
+    q_m3 = round(4 * wl["pitch_um"], 3)
+    for x in (q_stub_a, g_dq):
+        sl.via("Metal1", "Metal2", x, y_up)
+        sl.via("Metal2", "Metal3", x, q_m3)
+        sl.vwire("Metal2", x, q_m3 - 0.145, y_up + 0.145, 0.20)
+    upper_wire(g_dq - 0.145, g_dq + 0.30)                                # M1.d
+    sl.hwire("Metal3", q_stub_a - 0.145, g_dq + 0.145, q_m3, 0.20)
+    sl.node_label("Metal1", "Q", c_q, y_up)
+
+    # --- word lines ---------------------------------------------------------------------------
+    for name in WORDLINES:
+        y = wl[name]
+        sl.box("Metal3", 0, y - wl["width_um"] / 2, W, y + wl["width_um"] / 2)
+        sl.pin("Metal3", name, 0, y - wl["width_um"] / 2, W, y + wl["width_um"] / 2)
+    # WWL: each access gate's bottom pad runs to a free Metal2 track, up to Metal3.
+    for g, x in ((g_a1, c_q + 0.01), (g_a2, round(c_qb - 0.05, 3))):
+        sl.box("Metal1", min(g, x) - 0.145, yb - PAD_H / 2, max(g, x) + 0.145, yb + PAD_H / 2)
+        sl.via("Metal1", "Metal2", x, yb)
+        sl.via("Metal2", "Metal3", x, wl["WWL"])
+        # M2.d needs 0.72 um of a 0.2 um wire; EDGE keeps it clear of the row below.
+        top = max(yb, wl["WWL"]) + 0.145
+        sl.vwire("Metal2", x, min(EDGE, top - M2_MIN_LEN), max(top, EDGE + M2_MIN_LEN), 0.20)
+    # RWL: both NMOS enable gates on the lower track, a stub down to RWL's Metal3 track.
+    lower_wire(g_rwl1 - 0.145, g_rwl2 + 0.145)
+    x_rwl = round(g_rwl2 - 0.035, 3)
+    sl.via("Metal1", "Metal2", x_rwl, y_lo)
+    sl.via("Metal2", "Metal3", x_rwl, wl["RWL"])
+    lo, hi = sorted((y_lo, wl["RWL"]))
+    sl.vwire("Metal2", x_rwl, lo - 0.145, max(hi + 0.145, lo - 0.145 + 0.72), 0.20)
+    # RWLB: both PMOS enable gates on the upper track, a stub up to RWLB's Metal3 track.
+    upper_wire(g_rwl1 - 0.15, g_rwl2 + 0.145)
+    x_rwlb = round(g_rwl1 - 0.005, 3)
+    sl.via("Metal1", "Metal2", x_rwlb, y_up)
+    sl.via("Metal2", "Metal3", x_rwlb, wl["RWLB"])
+    lo, hi = sorted((y_up, wl["RWLB"]))
+    sl.vwire("Metal2", x_rwlb, min(lo - 0.145, hi + 0.145 - 0.72), hi + 0.145, 0.20)
+
+    # --- bit lines ----------------------------------------------------------------------------
+    def bitline(name, taps):
+        """Metal2 line on its track, with a via on each contact column it serves; a column
+        off the track is reached by a pad that overlaps the track."""
+        x = bl[name]
+        w2 = bl["width_um"] / 2
+        sl.box("Metal2", x - w2, 0, x + w2, H)
+        sl.pin("Metal2", name, x - w2, 0, x + w2, 0.40)
+        for cx, cy, reach in taps:
+            sl.via("Metal1", "Metal2", cx, cy)
+            if reach:
+                sl.box("Metal2", min(cx, x) - w2, cy - 0.145, max(cx, x) + w2, cy + 0.145)
+
+    bitline("WBLa", [(c_wbla, sa_n.mid, True)])
+    bitline("WBLBb", [(c_wblbb, sa_n.mid, True)])
+    bitline("WBLc", [])
+    bitline("WBLBd", [])
+    bitline("RBLB", [(c_rblb, r_n.mid, True), (c_rblb, r_p.mid, True)])
+    # RBL runs beside its column over the whole read strip, clear of WBLBb's pad.
+    x = bl["RBL"]
+    sl.box("Metal2", x - 0.1, 0, x + 0.1, 0.88)
+    sl.box("Metal2", x - 0.1, 0.68, c_rbl + 0.1, 0.88)
+    sl.box("Metal2", c_rbl - 0.1, 0.68, c_rbl + 0.1, r_p.mid + 0.245)
+    sl.box("Metal2", x - 0.1, r_p.mid + 0.045, c_rbl + 0.1, r_p.mid + 0.245)
+    sl.box("Metal2", x - 0.1, r_p.mid + 0.045, x + 0.1, H)
+    sl.pin("Metal2", "RBL", x - 0.1, 0, x + 0.1, 0.40)
+    for cy in (r_n.mid, r_p.mid):
+        sl.via("Metal1", "Metal2", c_rbl, cy)
+
+    sl.boundary()
+    return sl

@@ -1,0 +1,113 @@
+"""rfs_tap_edge: the array's tap slice (architecture 5.9).
+
+ntap1 under VDD and ptap1 under VSS, each over the full height the row leaves them, NWell and
+pSD finished so that the slice can end an array, and the three word lines passed through on
+Metal3. The rail ties copy the kit's edge arithmetic (Activ under both rails across the
+whole width, one contact a site at x = 0.16 + 0.48 k), so that the slice abuts kit cells.
+"""
+from __future__ import annotations
+
+from ..devices import Tie
+from ..layout import Slice
+from ..template import WORDLINES, Template
+
+NAME = "rfs_tap_edge"
+CLASS = "CORE WELLTAP"
+PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+        "WWL": ("INPUT", "SIGNAL"), "RWL": ("INPUT", "SIGNAL"), "RWLB": ("INPUT", "SIGNAL")}
+
+# Kit rules that place the tie bodies (IHP SG13G2 layout rules).
+NW_E = 0.24     # NW.e: NWell enclosure of an NWell tie
+NW_F = 0.24     # NW.f: NWell space to a substrate tie
+PSD_B = 0.31    # pSD.b: pSD space
+PSD_C1 = 0.03   # pSD.c1: pSD enclosure of P+Activ in PWell
+PSD_D1 = 0.03   # pSD.d1: pSD space to N+Activ in NWell
+CNT_C = 0.07    # Cnt.c: Activ enclosure of Cont
+# Measured by rfslices/kitedges.py on sg13g2_stdcell.gds: the widest reach of a kit cell's
+# pSD band beyond its side (sg13g2_buf_2, sg13g2_decap_4, sg13g2_buf_8, sg13g2_slgcp_1).
+KIT_PSD_REACH = 0.16
+CNT_B = 0.18    # Cnt.b: Cont space
+M1_C1 = 0.05    # M1.c1: Metal1 endcap enclosure of Cont
+
+
+def _contacts(x_cols, y_lo, y_hi):
+    """Rows of contacts, 0.16 um, at the given left edges, packed from y_hi downwards."""
+    out = []
+    y = y_hi - 0.16
+    while y >= y_lo - 1e-9:
+        out.extend((x, round(y, 3)) for x in x_cols)
+        y = round(y - 0.16 - CNT_B, 3)
+    return tuple(out)
+
+
+def build(tpl: Template) -> Slice:
+    w = tpl.get("taps", "width_um")
+    h = tpl.height
+    sl = Slice(NAME, w, tpl)
+    t = tpl["ties"]
+    site = tpl.site
+    rail_cols = [round(t["cont_x0_um"] + k * site, 3) for k in range(int(round(w / site)))]
+
+    # pSD: the kit's band over the VSS tie, and over the ptap1 body a block kept pSD.b/2 in
+    # from each side (two tap slices may abut) and pSD.b below the neighbours' PMOS band.
+    psd_ov = tpl.get("psd", "overhang_um")
+    tie_lo, tie_hi = tpl.get("psd", "tie_um")
+    pmos_lo = tpl.get("psd", "pmos_um")[0]
+    body_psd_top = round(pmos_lo - PSD_B, 3)
+    body_psd_in = round(PSD_B / 2, 3)
+    sl.box("pSD", -psd_ov, tie_lo, w + psd_ov, tie_hi)
+    sl.box("pSD", body_psd_in, tie_lo, w - body_psd_in, body_psd_top)
+
+    # ptap1: rail tie across the width (the kit's), body inside its pSD block (pSD.c1) and
+    # NW.f below the NWell, one column of contacts at the middle.
+    nw_lo = tpl.get("nwell", "bottom_um")
+    vss_a = t["vss_activ_um"]
+    mid = round(w / 2 - 0.08, 3)
+    body_top = round(min(body_psd_top - PSD_C1, nw_lo - NW_F), 3)
+    px0 = round(body_psd_in + PSD_C1, 3)
+    rail = Tie("ptap1", (0.0, vss_a[0], w, vss_a[1]),
+               tuple((x, t["vss_cont_um"][0]) for x in rail_cols))
+    body = Tie("ptap1", (px0, vss_a[1], round(w - px0, 3), body_top),
+               _contacts([mid], t["vss_cont_um"][1] + CNT_B, body_top - CNT_C))
+    sl.place(rail, 0, 0)
+    sl.place(body, 0, 0)
+
+    # ntap1: rail tie across the width (the kit's), body kept pSD.d1 from the widest kit pSD
+    # band that can reach into this slice, and NW.e inside the NWell.
+    vdd_a = t["vdd_activ_um"]
+    nx0 = round(KIT_PSD_REACH + PSD_D1, 3)
+    nbody_lo = round(nw_lo + NW_E, 3)
+    nrail = Tie("ntap1", (0.0, vdd_a[0], w, vdd_a[1]),
+                tuple((x, t["vdd_cont_um"][0]) for x in rail_cols))
+    nbody = Tie("ntap1", (nx0, nbody_lo, round(w - nx0, 3), vdd_a[0]),
+                _contacts([mid], nbody_lo + CNT_C, t["vdd_cont_um"][0] - CNT_B))
+    sl.place(nrail, 0, 0)
+    sl.place(nbody, 0, 0)
+
+    # NWell over the upper part, finished 0.24 um beyond both sides as the kit's cells.
+    nw = tpl["nwell"]
+    sl.box("NWell", -nw["overhang_um"], nw["bottom_um"], w + nw["overhang_um"], nw["top_um"])
+
+    # Metal1: rails, and a strap over each tie body's contacts.
+    vss = tpl.get("rails", "vss_um")
+    vdd = tpl.get("rails", "vdd_um")
+    sl.box("Metal1", 0, vss[0], w, vss[1])
+    sl.box("Metal1", 0, vdd[0], w, vdd[1])
+    bx = [c[0] for c in body.contacts]
+    sl.box("Metal1", min(bx) - M1_C1, vss[1] - 0.01, max(bx) + 0.16 + M1_C1,
+           max(c[1] for c in body.contacts) + 0.16 + M1_C1)
+    nxs = [c[0] for c in nbody.contacts]
+    sl.box("Metal1", min(nxs) - M1_C1, min(c[1] for c in nbody.contacts) - M1_C1,
+           max(nxs) + 0.16 + M1_C1, vdd[0] + 0.01)
+    sl.pin("Metal1", "VSS", 0, vss[0], w, vss[1])
+    sl.pin("Metal1", "VDD", 0, vdd[0], w, vdd[1])
+
+    # Word lines, passed through on their Metal3 tracks.
+    wl = tpl["wordlines"]
+    for name in WORDLINES:
+        y = wl[name]
+        sl.box("Metal3", 0, y - wl["width_um"] / 2, w, y + wl["width_um"] / 2)
+        sl.pin("Metal3", name, 0, y - wl["width_um"] / 2, w, y + wl["width_um"] / 2)
+
+    sl.boundary()
+    return sl

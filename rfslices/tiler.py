@@ -1,0 +1,154 @@
+"""The tiler: places slices in rows and columns and wires word and bit lines by abutment.
+
+A register file has 4, 8, 12 or 16 words (two 2-to-4 predecoders decode 16 words at most, and
+a count that leaves an address without a word is refused) and 1 to 32 bits. Columns are bit
+slices with rfs_tap_edge at both ends and every `taps.interval_columns` columns; odd rows are
+mirrored about x (MX) and share rails with the row below.
+
+tile() is the register file's array; tile_test() draws the small test arrays that the
+sign-off lists as cells while the macro does not exist (any number of rows, no decoder).
+The macro's CDL is not written here: it comes from hand-written subcircuits (design review
+R1), so that LVS compares two descriptions.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from .layout import DBU, LAYERS, um
+from .template import BITLINES, WORDLINES, Template
+
+WORD_COUNTS = (4, 8, 12, 16)
+BITS_MAX = 32
+
+
+class TilerError(ValueError):
+    """The tiler was asked for an array it does not draw."""
+
+
+def check_words(words) -> int:
+    if isinstance(words, bool) or not isinstance(words, int) or words not in WORD_COUNTS:
+        raise TilerError(f"words = {words!r}: a register file has 4, 8, 12 or 16 words "
+                         "(two 2-to-4 predecoders; no address may be left without a word)")
+    return words
+
+
+def check_bits(bits) -> int:
+    if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= BITS_MAX:
+        raise TilerError(f"bits = {bits!r}: a register file has 1 to {BITS_MAX} bits")
+    return bits
+
+
+def columns(bits: int, interval: int) -> list:
+    """Column order: 'tap' or a bit index; taps at both ends and after every `interval` bits."""
+    out = ["tap"]
+    for b in range(bits):
+        out.append(b)
+        if (b + 1) % interval == 0 and b + 1 < bits:
+            out.append("tap")
+    out.append("tap")
+    return out
+
+
+def _load(layout: db.Layout, gds: Path, name: str) -> db.Cell:
+    src = db.Layout()
+    src.read(str(gds))
+    cell = src.cell(name)
+    if cell is None:
+        raise TilerError(f"{gds} has no cell {name}")
+    target = layout.create_cell(name)
+    target.copy_tree(cell)
+    return target
+
+
+def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bits: int,
+          tpl: Template) -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = DBU
+    top = ly.create_cell(name)
+    bit = _load(ly, Path(bit_gds), bit_name)
+    tap = _load(ly, Path(tap_gds), "rfs_tap_edge")
+    H = tpl.height
+    pitch = tpl.bit_width
+    tap_w = tpl.get("taps", "width_um")
+    if abs(bit.dbbox().height() - 0) < 0:   # pragma: no cover
+        pass
+    order = columns(bits, tpl.get("taps", "interval_columns"))
+    xs = []
+    x = 0.0
+    for col in order:
+        xs.append((col, round(x, 3)))
+        x += tap_w if col == "tap" else pitch
+    width = round(x, 3)
+    for r in range(rows):
+        flip = r % 2 == 1
+        for col, x0 in xs:
+            cell = tap if col == "tap" else bit
+            if flip:
+                t = db.Trans(db.Trans.M0, um(x0), um((r + 1) * H))
+            else:
+                t = db.Trans(db.Trans.R0, um(x0), um(r * H))
+            top.insert(db.CellInstArray(cell.cell_index(), t))
+
+    def layer(n):
+        return ly.layer(*LAYERS[n])
+
+    def pin(metal, net, box):
+        top.shapes(layer(metal + ".pin")).insert(box)
+        t = db.Text(net, db.Trans(box.center().x, box.center().y))
+        t.size = um(0.1)
+        top.shapes(layer(metal + ".text")).insert(t)
+
+    # Word-line pins at the left end of each row, on the first tap's Metal3.
+    wl = tpl["wordlines"]
+    hw = wl["width_um"] / 2
+    for r in range(rows):
+        for n in WORDLINES:
+            y = (r + 1) * H - wl[n] if r % 2 else r * H + wl[n]
+            pin("Metal3", f"{n}{r}", db.Box(0, um(y - hw), um(tap_w), um(y + hw)))
+    # Bit-line pins at the bottom edge of each column.
+    bl = tpl["bitlines"]
+    hb = bl["width_um"] / 2
+    for col, x0 in xs:
+        if col == "tap":
+            continue
+        for n in BITLINES:
+            x = x0 + bl[n]
+            pin("Metal2", f"{n}{col}", db.Box(um(x - hb), 0, um(x + hb), um(0.40)))
+    # Supplies: every rail is labelled; the level above joins the VSS and VDD pieces.
+    vss = tpl.get("rails", "vss_um")
+    vdd = tpl.get("rails", "vdd_um")
+    for k in range(rows + 1):
+        y = k * H
+        if k % 2 == 0:
+            lo, hi, net = vss[0], vss[1], "VSS"
+        else:
+            lo, hi, net = vdd[0] - H, vdd[1] - H, "VDD"
+        pin("Metal1", net, db.Box(0, um(y + lo), um(width), um(y + hi)))
+    top.shapes(layer("prBoundary")).insert(db.Box(0, 0, um(width), um(rows * H)))
+    return ly
+
+
+def tile(name: str, bit_name: str, bit_gds, tap_gds, words: int, bits: int,
+         tpl: Template, out) -> Path:
+    """The register file's array of `words` rows and `bits` columns."""
+    check_words(words)
+    check_bits(bits)
+    return _write(_draw(name, bit_name, bit_gds, tap_gds, words, bits, tpl), out)
+
+
+def tile_test(name: str, bit_name: str, bit_gds, tap_gds, rows: int, bits: int,
+              tpl: Template, out) -> Path:
+    """A small test array (no decoder): any number of rows from 1 to 16."""
+    if isinstance(rows, bool) or not isinstance(rows, int) or not 1 <= rows <= 16:
+        raise TilerError(f"rows = {rows!r}: a test array has 1 to 16 rows")
+    check_bits(bits)
+    return _write(_draw(name, bit_name, bit_gds, tap_gds, rows, bits, tpl), out)
+
+
+def _write(ly: db.Layout, out) -> Path:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
