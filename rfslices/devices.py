@@ -61,7 +61,7 @@ class Mos:
         for name, v in (("w", self.w), ("l", self.l)):
             if not _on_grid(v):
                 raise DeviceError(f"{self.kind}: {name} = {v} um is off the {GRID} um grid")
-        if not isinstance(self.nf, int) or self.nf < 1:
+        if isinstance(self.nf, bool) or not isinstance(self.nf, int) or self.nf < 1:
             raise DeviceError(f"{self.kind}: nf = {self.nf!r} must be a whole number of at least 1")
 
     @property

@@ -39,14 +39,17 @@ def _region(ly, cell, ld):
     return db.Region(cell.begin_shapes_rec(li)).merged()
 
 
-def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6) -> dict:
+def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6,
+            side: float = 0.55) -> dict:
     """Returns per-cell edge figures in um and summaries over all cells with NWell.
 
-    band: how far in from a side an Activ or pSD shape counts as 'at the side'."""
+    band: how far in from a side an Activ shape counts as 'at the side'; side: how far in
+    from a side the NWell bottom is read (0.24 um overhang + NW.d 0.31 um)."""
     ly = db.Layout()
     ly.read(str(gds or kit_gds()))
     h = int(round(height / DBU))
     b = int(round(band / DBU))
+    side_band = int(round(side / DBU))
     cells = {}
     for cell in ly.each_cell():
         if not cell.name.startswith("sg13g2_"):
@@ -85,6 +88,12 @@ def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6) ->
                 return None
             return (sel.bbox().bottom * DBU, sel.bbox().top * DBU)
 
+        near = db.Region(db.Box(-10**6, -10**6, side_band, 10**6)) + \
+            db.Region(db.Box(w - side_band, -10**6, 10**6, 10**6))
+        nw_side = nwell & near
+        # pSD past a side at the height of the PMOS band, where a neighbour's N+ (a tap's
+        # ntap1 body) may stand.
+        beyond = (psd - db.Region(db.Box(0, -10**6, w, 10**6))) & db.Region(db.Box(-10**6, 1000, 10**6, h))
         cont_x = sorted({(s.bbox().left) for s in cont.each()
                          if s.bbox().bottom >= -100 and s.bbox().top <= 100})
         cells[cell.name] = {
@@ -101,6 +110,8 @@ def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6) ->
             "vdd_tie": (vdd_tie.bbox().bottom * DBU, vdd_tie.bbox().top * DBU,
                         vdd_tie.bbox().left * DBU, vdd_tie.bbox().right * DBU) if not vdd_tie.is_empty() else None,
             "rail_cont_x_mod_site": sorted({round((x % 480) * DBU, 3) for x in cont_x}),
+            "nwell_bottom_at_side": nw_side.bbox().bottom * DBU if not nw_side.is_empty() else None,
+            "psd_reach": max((max(-p.bbox().left, p.bbox().right - w) for p in beyond.each()), default=0) * DBU,
             "nplus_gap": min([g for g in (gap(nplus, "left"), gap(nplus, "right")) if g is not None], default=None),
             "nplus_top_at_side": max([s[1] for s in (y_span(nplus, "left"), y_span(nplus, "right")) if s], default=None),
             "pplus_gap": min([g for g in (gap(pplus, "left"), gap(pplus, "right")) if g is not None], default=None),
@@ -126,6 +137,11 @@ def summary(cells: dict) -> dict:
         "vss_tie": Counter((round(v[0], 3), round(v[1], 3)) for v in values("vss_tie")),
         "vdd_tie": Counter((round(v[0], 3), round(v[1], 3)) for v in values("vdd_tie")),
         "rail_cont_x": Counter(tuple(v) for v in values("rail_cont_x_mod_site")),
+        "nwell_bottom_at_side_min": min(values("nwell_bottom_at_side")),
+        "nwell_bottom_at_side_cells": sorted(n for n in cells if cells[n]["nwell_bottom_at_side"] is not None
+                                             and cells[n]["nwell_bottom_at_side"] == min(values("nwell_bottom_at_side"))),
+        "psd_reach_max": max(values("psd_reach")),
+        "psd_reach_cells": sorted(n for n in cells if cells[n]["psd_reach"] == max(values("psd_reach"))),
         "nplus_gap_min": min(values("nplus_gap")),
         "nplus_gap_cell": min(cells, key=lambda n: cells[n]["nplus_gap"] if cells[n]["nplus_gap"] is not None else 9),
         "nplus_top_at_side_max": max(values("nplus_top_at_side")),

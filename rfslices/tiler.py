@@ -52,8 +52,13 @@ def columns(bits: int, interval: int) -> list:
 
 
 def _load(layout: db.Layout, gds: Path, name: str) -> db.Cell:
+    if not Path(gds).is_file():
+        raise TilerError(f"{gds} does not exist: build the slice first")
     src = db.Layout()
-    src.read(str(gds))
+    try:
+        src.read(str(gds))
+    except RuntimeError as exc:
+        raise TilerError(f"{gds} cannot be read: {exc}") from exc
     cell = src.cell(name)
     if cell is None:
         raise TilerError(f"{gds} has no cell {name}")
@@ -72,8 +77,6 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
     H = tpl.height
     pitch = tpl.bit_width
     tap_w = tpl.get("taps", "width_um")
-    if abs(bit.dbbox().height() - 0) < 0:   # pragma: no cover
-        pass
     order = columns(bits, tpl.get("taps", "interval_columns"))
     xs = []
     x = 0.0

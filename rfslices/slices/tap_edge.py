@@ -23,8 +23,8 @@ PSD_B = 0.31    # pSD.b: pSD space
 PSD_C1 = 0.03   # pSD.c1: pSD enclosure of P+Activ in PWell
 PSD_D1 = 0.03   # pSD.d1: pSD space to N+Activ in NWell
 CNT_C = 0.07    # Cnt.c: Activ enclosure of Cont
-# Measured by rfslices/kitedges.py on sg13g2_stdcell.gds: the widest reach of a kit cell's
-# pSD band beyond its side (sg13g2_buf_2, sg13g2_decap_4, sg13g2_buf_8, sg13g2_slgcp_1).
+# Measured by rfslices/kitedges.py on sg13g2_stdcell.gds (psd_reach_max, a test keeps the
+# two equal): the farthest a kit cell's pSD reaches past its side at the PMOS band's height.
 KIT_PSD_REACH = 0.16
 CNT_B = 0.18    # Cnt.b: Cont space
 M1_C1 = 0.05    # M1.c1: Metal1 endcap enclosure of Cont
@@ -38,6 +38,14 @@ def _contacts(x_cols, y_lo, y_hi):
         out.extend((x, round(y, 3)) for x in x_cols)
         y = round(y - 0.16 - CNT_B, 3)
     return tuple(out)
+
+
+def tie_extents(tpl: Template) -> dict:
+    """x extents (um, from the slice's left edge) of the ntap1 and ptap1 bodies."""
+    w = tpl.get("taps", "width_um")
+    px0 = round(PSD_B / 2 + PSD_C1, 3)
+    nx0 = round(KIT_PSD_REACH + PSD_D1, 3)
+    return {"ptap1": (px0, round(w - px0, 3)), "ntap1": (nx0, round(w - nx0, 3))}
 
 
 def build(tpl: Template) -> Slice:
@@ -64,7 +72,7 @@ def build(tpl: Template) -> Slice:
     vss_a = t["vss_activ_um"]
     mid = round(w / 2 - 0.08, 3)
     body_top = round(min(body_psd_top - PSD_C1, nw_lo - NW_F), 3)
-    px0 = round(body_psd_in + PSD_C1, 3)
+    px0 = tie_extents(tpl)["ptap1"][0]
     rail = Tie("ptap1", (0.0, vss_a[0], w, vss_a[1]),
                tuple((x, t["vss_cont_um"][0]) for x in rail_cols))
     body = Tie("ptap1", (px0, vss_a[1], round(w - px0, 3), body_top),
@@ -75,7 +83,7 @@ def build(tpl: Template) -> Slice:
     # ntap1: rail tie across the width (the kit's), body kept pSD.d1 from the widest kit pSD
     # band that can reach into this slice, and NW.e inside the NWell.
     vdd_a = t["vdd_activ_um"]
-    nx0 = round(KIT_PSD_REACH + PSD_D1, 3)
+    nx0 = tie_extents(tpl)["ntap1"][0]
     nbody_lo = round(nw_lo + NW_E, 3)
     nrail = Tie("ntap1", (0.0, vdd_a[0], w, vdd_a[1]),
                 tuple((x, t["vdd_cont_um"][0]) for x in rail_cols))

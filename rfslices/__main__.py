@@ -1,0 +1,75 @@
+"""Command line of the generators, called by the Makefile.
+
+    python3 -m rfslices gds CELL      build/gds/CELL.gds
+    python3 -m rfslices lef CELL      build/lef/CELL.lef from build/gds/CELL.gds
+    python3 -m rfslices template-doc  docs/template.md (or --out PATH)
+    python3 -m rfslices cells         the cell names, one a line
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import cells, lef, template, tiler
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+LEF = ROOT / "build" / "lef"
+
+
+def build_gds(name: str, tpl) -> Path:
+    out = GDS / f"{name}.gds"
+    if name in cells.SLICES:
+        return cells.SLICES[name].build(tpl).write(out)
+    if name in cells.ARRAYS:
+        a = cells.ARRAYS[name]
+        return tiler.tile_test(name, a["bit"], GDS / f"{a['bit']}.gds", GDS / "rfs_tap_edge.gds",
+                               a["rows"], a["bits"], tpl, out)
+    raise SystemExit(f"unknown cell {name}; known: {', '.join(cells.names())}")
+
+
+def build_lef(name: str) -> Path:
+    gds = GDS / f"{name}.gds"
+    src = f"build/gds/{name}.gds"
+    if name in cells.SLICES:
+        m = cells.SLICES[name]
+        return lef.write(gds, name, m.PINS, LEF / f"{name}.lef", cls=m.CLASS, source=src)
+    if name in cells.ARRAYS:
+        a = cells.ARRAYS[name]
+        return lef.write(gds, name, cells.array_pins(a["rows"], a["bits"]), LEF / f"{name}.lef",
+                         cls="BLOCK", site=None, source=src)
+    raise SystemExit(f"unknown cell {name}; known: {', '.join(cells.names())}")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m rfslices")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for cmd in ("gds", "lef"):
+        p = sub.add_parser(cmd)
+        p.add_argument("cells", nargs="+")
+    p = sub.add_parser("template-doc")
+    p.add_argument("--out", default=str(ROOT / "docs" / "template.md"))
+    sub.add_parser("cells")
+    args = ap.parse_args(argv)
+    if args.cmd == "cells":
+        print("\n".join(cells.names()))
+        return 0
+    tpl = template.load()
+    if args.cmd == "gds":
+        for name in args.cells:
+            print(build_gds(name, tpl).relative_to(ROOT))
+    elif args.cmd == "lef":
+        for name in args.cells:
+            print(build_lef(name).relative_to(ROOT))
+    elif args.cmd == "template-doc":
+        from . import templatedoc
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(templatedoc.render(tpl))
+        print(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+"""The library's cells: slices drawn by their generators and the tiled test arrays."""
+from __future__ import annotations
+
+from .slices import plain_bit, tap_edge
+from .template import WORDLINES
+
+SLICES = {m.NAME: m for m in (plain_bit, tap_edge)}
+
+# The bit cells' port order of the column lines (their CDL and LEF).
+COLUMN_PORTS = ("WBLa", "WBLc", "WBLBb", "WBLBd", "RBL", "RBLB")
+
+# Test arrays listed in the sign-off as cells while the macro does not exist.
+ARRAYS = {
+    "rfs_plain_array_2x2": {"bit": "rfs_plain_bit", "rows": 2, "bits": 2},
+}
+
+
+def array_pins(rows: int, bits: int) -> dict:
+    """Pins of a tiled array, in the order its hand-written CDL lists them."""
+    pins = {}
+    for r in range(rows):
+        for n in WORDLINES:
+            pins[f"{n}{r}"] = ("INPUT", "SIGNAL")
+    for b in range(bits):
+        for n in COLUMN_PORTS:
+            pins[f"{n}{b}"] = ("OUTPUT TRISTATE", "SIGNAL") if n.startswith("RBL") else ("INPUT", "SIGNAL")
+    pins["VDD"] = ("INOUT", "POWER")
+    pins["VSS"] = ("INOUT", "GROUND")
+    return pins
+
+
+def names() -> list:
+    return list(SLICES) + list(ARRAYS)

@@ -1,0 +1,43 @@
+"""Shared helpers: the project root on sys.path and a small GDS writer on klayout.db."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+# The kit's GDS layers used by the tests (layer, datatype).
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Metal5": (67, 0),
+    "prBoundary": (189, 4),
+}
+
+
+def write_gds(path: Path, cell: str, boxes=(), labels=()) -> Path:
+    """Writes one flat cell. boxes: (layer name, x0, y0, x1, y1) in um;
+    labels: (layer name, text, x, y) in um. Database unit 1 nm."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+    for name, x0, y0, x1, y1 in boxes:
+        top.shapes(ly.layer(*LAYER[name])).insert(db.DBox(x0, y0, x1, y1))
+    for name, text, x, y in labels:
+        top.shapes(ly.layer(*LAYER[name])).insert(db.DText(text, db.DTrans(x, y)))
+    ly.write(str(path))
+    return path
+
+
+@pytest.fixture
+def gds(tmp_path):
+    """gds(name, cell, boxes, labels) writes tmp_path/name and returns its path."""
+    def make(name, cell, boxes=(), labels=()):
+        return write_gds(tmp_path / name, cell, boxes, labels)
+    return make
