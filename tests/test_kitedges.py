@@ -56,3 +56,17 @@ def test_a_missing_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kitedges.KitError):
         kitedges.kit_gds()
+
+
+def test_inv_1_against_its_shapes_read_by_hand(kit):
+    # sg13g2_inv_1 as its GDS lists it: prBoundary (0,0;1440,3780), NWell (-240,1750;1680,4170),
+    # pSD (-70,-180;1510,180) and (-70,1760;1510,3600), Activ rail ties (0,-150;1440,150) and
+    # (0,3630;1440,3930), NMOS Activ (310,590;1120,1330) 0.31 um from the left side.
+    c = kit[0]["sg13g2_inv_1"]
+    assert c["width"] == pytest.approx(1.44)
+    assert (c["nwell_bottom"], c["nwell_top"], c["nwell_left"], c["nwell_right"]) == \
+        pytest.approx((1.75, 4.17, 0.24, 0.24))
+    assert (c["psd_left"], c["psd_bottom"], c["psd_top"]) == pytest.approx((0.07, -0.18, 3.60))
+    assert c["vss_tie"] == pytest.approx((-0.15, 0.15, 0.0, 1.44))
+    assert c["nplus_gap"] == pytest.approx(0.31)
+    assert c["nplus_top_at_side"] == pytest.approx(1.33)
