@@ -5,8 +5,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rfslices.toml
 
-SLICES := rfs_plain_bit rfs_tap_edge
-ARRAYS := rfs_plain_array_2x2
+SLICES := rfs_dice_bit rfs_plain_bit rfs_tap_edge
+ARRAYS := rfs_plain_array_2x2 rfs_dice_array_2x2
 CELLS := $(SLICES) $(ARRAYS)
 
 SRC := template.toml $(wildcard rfslices/*.py rfslices/slices/*.py rfslices/magic/*.tcl)
@@ -28,6 +28,7 @@ build/gds/%.gds: $(SRC)
 
 # A tiled array is drawn from its slices' GDS.
 build/gds/rfs_plain_array_2x2.gds: build/gds/rfs_plain_bit.gds build/gds/rfs_tap_edge.gds
+build/gds/rfs_dice_array_2x2.gds: build/gds/rfs_dice_bit.gds build/gds/rfs_tap_edge.gds
 
 build/lef/%.lef: build/gds/%.gds rfslices/lef.py
 	$(PYTHON) -m rfslices lef $*

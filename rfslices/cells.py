@@ -1,10 +1,10 @@
 """The library's cells: slices drawn by their generators and the tiled test arrays."""
 from __future__ import annotations
 
-from .slices import plain_bit, tap_edge
+from .slices import dice_bit, plain_bit, tap_edge
 from .template import WORDLINES
 
-SLICES = {m.NAME: m for m in (plain_bit, tap_edge)}
+SLICES = {m.NAME: m for m in (dice_bit, plain_bit, tap_edge)}
 
 # The bit cells' port order of the column lines (their CDL and LEF).
 COLUMN_PORTS = ("WBLa", "WBLc", "WBLBb", "WBLBd", "RBL", "RBLB")
@@ -12,6 +12,7 @@ COLUMN_PORTS = ("WBLa", "WBLc", "WBLBb", "WBLBd", "RBL", "RBLB")
 # Test arrays listed in the sign-off as cells while the macro does not exist.
 ARRAYS = {
     "rfs_plain_array_2x2": {"bit": "rfs_plain_bit", "rows": 2, "bits": 2},
+    "rfs_dice_array_2x2": {"bit": "rfs_dice_bit", "rows": 2, "bits": 2},
 }
 
 

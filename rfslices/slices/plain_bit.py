@@ -50,7 +50,9 @@ LOWER_OFS = 0.14 + 0.08     # contact centre above n_top
 UPPER_OFS = 0.14 + 0.08     # contact centre below p_bottom
 PAD_H = 0.21                # Metal1 pad height that holds a Via1 with side enclosure
 BOTTOM_PAD_Y = 0.505        # via/contact centre of the pads below the NMOS diffusion
-EDGE = 0.11                 # inner Metal2 keeps M2.b/2 (0.105) from the top and bottom edges
+EDGE = 0.21                 # inner Metal2 keeps M2.b from the top and bottom edges, where a
+                            # neighbour's bit line may end
+WWL_STUB_W = 0.24           # the WWL stubs are short: 0.24 um wide for M2.d
 M2_MIN_LEN = 0.72           # M2.d: 0.144 um2 of a 0.2 um wire
 
 
@@ -162,9 +164,9 @@ def build(tpl: Template) -> Slice:
         sl.box("Metal1", min(g, x) - 0.145, yb - PAD_H / 2, max(g, x) + 0.145, yb + PAD_H / 2)
         sl.via("Metal1", "Metal2", x, yb)
         sl.via("Metal2", "Metal3", x, wl["WWL"])
-        # M2.d needs 0.72 um of a 0.2 um wire; EDGE keeps it clear of the row below.
-        top = max(yb, wl["WWL"]) + 0.145
-        sl.vwire("Metal2", x, min(EDGE, top - M2_MIN_LEN), max(top, EDGE + M2_MIN_LEN), 0.20)
+        # A short stub, widened for M2.d, from EDGE up to M2.b below the Q/QB hops.
+        top = round(sa_n.mid - 0.145 - 0.21, 3)
+        sl.box("Metal2", x - WWL_STUB_W / 2, EDGE, x + WWL_STUB_W / 2, top)
     # RWL: both NMOS enable gates on the lower track, a stub down to RWL's Metal3 track.
     lower_wire(g_rwl1 - 0.145, g_rwl2 + 0.145)
     x_rwl = round(g_rwl2 - 0.035, 3)
