@@ -33,7 +33,7 @@ build/gds/rfs_dice_array_2x2.gds: build/gds/rfs_dice_bit.gds build/gds/rfs_tap_e
 build/lef/%.lef: build/gds/%.gds rfslices/lef.py
 	$(PYTHON) -m rfslices lef $*
 
-build/docs/template.md: $(SRC) build/gds/rfs_tap_edge.gds
+build/docs/template.md: $(SRC) build/gds/rfs_tap_edge.gds build/gds/rfs_dice_bit.gds
 	$(PYTHON) -m rfslices template-doc --out $@
 
 # Copies the views just built over the committed ones (lef/, docs/template.md). Signoff's

@@ -7,8 +7,11 @@ from __future__ import annotations
 
 from collections import Counter
 
+from pathlib import Path
+
 from . import kitedges, taps
-from .slices import plain_bit, tap_edge
+from .see import spacing
+from .slices import dice_bit, plain_bit, tap_edge
 from .template import BITLINES, WORDLINES, Template
 
 
@@ -22,7 +25,10 @@ def _hist(c: Counter) -> str:
     return ", ".join(f"{_key(k)} ({v})" for k, v in sorted(c.items(), key=lambda kv: (-kv[1], str(kv[0]))))
 
 
-def render(tpl: Template) -> str:
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def render(tpl: Template, dice_gds: Path | None = None) -> str:
     cells = kitedges.measure()
     s = kitedges.summary(cells)
     g, r, nw, psd, ties = tpl["grid"], tpl["rails"], tpl["nwell"], tpl["psd"], tpl["ties"]
@@ -167,6 +173,51 @@ def render(tpl: Template) -> str:
         "The third slot of the column (x beyond the read strip) is left empty in rfs_plain_bit: it",
         "holds rfs_dice_bit's second storage strip, and WBLc and WBLBd pass over it on their",
         "tracks, so that both bit cells have the same pins on the same tracks.",
+        "",
+        "## rfs_dice_bit floorplan and the sensitive pairs",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| storage strip S_A (X1, X2 n+ drains), first contact column | x = {dice_bit.PLAN['sa_x']} |",
+        f"| read strip, first contact column | x = {dice_bit.PLAN['r_x']} |",
+        f"| storage strip S_C (X3, X4 n+ drains), first contact column | x = {dice_bit.PLAN['sc_x']} |",
+        f"| storage NMOS diffusion | y = {dice_bit.PLAN['s_n_bottom']} .. "
+        f"{round(dice_bit.PLAN['s_n_bottom'] + dice_bit.SIZES['storage_n_w'], 3)} |",
+        f"| storage PMOS diffusion | y = {round(dice_bit.PLAN['s_p_top'] - dice_bit.SIZES['storage_p_w'], 3)} .. "
+        f"{dice_bit.PLAN['s_p_top']} |",
+        "| node lines on Metal3 | " + ", ".join(f"{n} y = {y}" for n, y in sorted(dice_bit.NODE_TRACKS.items())) + " |",
+        "| sizes (w / l, um) | " + ", ".join(f"{k} {v}" for k, v in dice_bit.SIZES.items()) + " |",
+        "",
+        "How the placement was chosen. The same-value pairs are X1/X3 and X2/X4 (a stored 1 is",
+        "X1..X4 = 1, 0, 1, 0). Each pair's n+ drains lie in different storage strips, with the read",
+        "strip between them. The band between NMOS and PMOS has two Metal1 tracks. With a strip's",
+        "PMOS above its own NMOS (X1, X2 over X1, X2), each gate column carries two nets (N1 gated",
+        "by X2 under P1 gated by X4, ...); the project found no routing of that strip with the two",
+        "band tracks and the Metal2 room between the bit lines within the 8.16 um column, so each",
+        "gate column carries one net on both devices, as in a latch. With the DICE equations (the",
+        "PMOS of Xi gated by X(i-1), the NMOS by X(i+1)) that puts P(i+2) above N(i): the p+ drain",
+        "above each node's n+ drain belongs to its same-value partner. Those two drains are the",
+        "nearest of any pair. The floorplan",
+        "holds them apart as far as the row allows: the storage NMOS sits as low as the poly",
+        "bridge of the access gates under it lets it (Gat.b), and the storage PMOS as high as",
+        "pSD.i lets it under the template's pSD band. Of the two drains of such a pair, one is",
+        "n+ and one p+: for either stored value only one of them is a junction that a strike can",
+        "push away from the stored level.",
+        "",
+    ]
+    gds = dice_gds or ROOT / "build" / "gds" / "rfs_dice_bit.gds"
+    res = spacing.pair_spacing(gds, dice_bit.NAME, dice_bit.SENSITIVE_PAIRS)
+    lines += [
+        "| pair | least edge-to-edge distance of their source/drain diffusions |",
+        "|---|---|",
+    ]
+    for a, b in dice_bit.SENSITIVE_PAIRS:
+        lines.append(f"| {a}/{b} | {res[(a, b)]:.2f} um |")
+    lines += [
+        "",
+        f"Measured by rfslices/see/spacing.py on build/gds/rfs_dice_bit.gds (the same measurement as",
+        "signoff's bench spacing_dice_bit). The specification's stretch goal is 2.0 um; the least",
+        f"is {res['min']:.2f} um, short of it, and signoff/pending says so.",
         "",
     ]
     return "\n".join(lines)

@@ -1,0 +1,1 @@
+"""The SET study's own measurements: pulse, bisection, LET, depletion depth, pair spacing."""

@@ -1,0 +1,176 @@
+"""Sensitive-pair spacing of a bit cell, measured from its GDS (architecture 7.1, Spacing).
+
+For each declared pair of storage nodes, the least edge-to-edge distance in um between the
+source/drain diffusions of the two nodes. A node's diffusion is found by connectivity from
+its label in the top cell: Activ outside GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3
+(the cells route their nodes up to Metal3). Labels are read on the metals' text and pin
+purposes. Prints `pair_<A>_<B>_um = ...` for each pair and `pair_min_um = ...`, the least.
+
+Run as a signoff [[bench]] command:
+    python3 -m rfslices.see.spacing build/gds/rfs_dice_bit.gds rfs_dice_bit \
+        --netlist "$SIGNOFF_NETLIST" --pair X1,X3 --pair X2,X4
+With --netlist, each measured node must also be a net of that netlist (the one signoff
+extracted from the same layout), so that the figure belongs to the circuit signed off.
+It fails (non-zero exit) on a GDS or netlist it cannot read, a missing cell, a pair whose
+label is missing or names two nets, a node with no source/drain diffusion, or a node that
+the netlist does not have.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+}
+TEXTS = {"Metal1": ((8, 25), (8, 2)), "Metal2": ((10, 25), (10, 2)), "Metal3": ((30, 25), (30, 2))}
+
+
+class SpacingError(RuntimeError):
+    pass
+
+
+def _layer(ly, ld):
+    li = ly.find_layer(*ld)
+    return li if li is not None else ly.layer(*ld)
+
+
+def node_diffusions(gds, cell: str, nodes) -> dict:
+    """{node: Region of its source/drain diffusion (dbu)} found by connectivity."""
+    path = Path(gds)
+    if not path.is_file():
+        raise SpacingError(f"{gds} does not exist")
+    ly = db.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as exc:
+        raise SpacingError(f"{gds} cannot be read: {exc}") from exc
+    top = ly.cell(cell)
+    if top is None:
+        raise SpacingError(f"{gds} has no cell {cell}")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    reg = {n: l2n.make_layer(_layer(ly, ld), n) for n, ld in LAYERS.items()}
+    sd = reg["Activ"] - reg["GatPoly"]
+    l2n.register(sd, "sd")
+    chain = [sd, reg["Cont"], reg["Metal1"], reg["Via1"], reg["Metal2"], reg["Via2"], reg["Metal3"]]
+    for r in chain:
+        l2n.connect(r)
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a, b)
+    for metal, lds in TEXTS.items():
+        for i, ld in enumerate(lds):
+            t = l2n.make_text_layer(_layer(ly, ld), f"{metal}_t{i}")
+            l2n.connect(reg[metal], t)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell)
+    if circuit is None:
+        raise SpacingError(f"no circuit {cell} after extraction")
+    out = {}
+    for node in nodes:
+        nets = [n for n in circuit.each_net() if n.name == node]
+        if not nets:
+            raise SpacingError(f"{cell}: no label {node} on a metal of the top cell")
+        if len(nets) > 1:
+            raise SpacingError(f"{cell}: label {node} names {len(nets)} separate nets")
+        region = l2n.shapes_of_net(nets[0], sd, True)
+        if region.is_empty():
+            raise SpacingError(f"{cell}: node {node} reaches no source/drain diffusion")
+        out[node] = region.merged()
+    return out
+
+
+def min_distance(a: db.Region, b: db.Region) -> float:
+    """Least Euclidean edge-to-edge distance in um between two Manhattan regions (0 if they
+    touch or overlap)."""
+    if a.is_empty() or b.is_empty():
+        raise SpacingError("a region to measure is empty")
+
+    def boxes(r):
+        out = []
+        for p in r.each():
+            for part in p.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                out.append(part.bbox())
+        return out
+
+    best = math.inf
+    for ba in boxes(a):
+        for bb in boxes(b):
+            dx = max(0, bb.left - ba.right, ba.left - bb.right)
+            dy = max(0, bb.bottom - ba.top, ba.bottom - bb.top)
+            best = min(best, math.hypot(dx, dy))
+    return best * DBU
+
+
+def netlist_nets(path) -> set:
+    """Net names (upper case) of a SPICE netlist: every token of its element lines but the
+    first and the model or subcircuit name and parameters."""
+    p = Path(path)
+    if not p.is_file():
+        raise SpacingError(f"netlist {path} does not exist")
+    nets = set()
+    lines = p.read_text(errors="replace").splitlines()
+    for raw in lines:
+        line = raw.strip()
+        if not line or line[0] in "*.+":
+            if line.upper().startswith(".SUBCKT"):
+                nets.update(t.upper() for t in line.split()[2:] if "=" not in t)
+            continue
+        toks = [t for t in line.split() if "=" not in t]
+        if line[0] in "XxMm":
+            nets.update(t.upper() for t in toks[1:-1])
+        elif line[0] in "CcRr":
+            nets.update(t.upper() for t in toks[1:3])
+    if not nets:
+        raise SpacingError(f"netlist {path} has no element lines")
+    return nets
+
+
+def pair_spacing(gds, cell: str, pairs, netlist=None) -> dict:
+    """{(a, b): um} for each pair, and 'min' for the least."""
+    if not pairs:
+        raise SpacingError("no pair to measure")
+    nodes = sorted({n for p in pairs for n in p})
+    if netlist is not None:
+        nets = netlist_nets(netlist)
+        missing = [n for n in nodes if n.upper() not in nets]
+        if missing:
+            raise SpacingError(f"netlist {netlist} has no net {', '.join(missing)}")
+    diff = node_diffusions(gds, cell, nodes)
+    out = {tuple(p): min_distance(diff[p[0]], diff[p[1]]) for p in pairs}
+    out["min"] = min(out[tuple(p)] for p in pairs)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m rfslices.see.spacing", description=__doc__.split("\n")[0])
+    ap.add_argument("gds")
+    ap.add_argument("cell")
+    ap.add_argument("--pair", action="append", required=True, help="two node labels, A,B")
+    ap.add_argument("--netlist", help="extracted netlist that must hold each node as a net")
+    args = ap.parse_args(argv)
+    pairs = []
+    for text in args.pair:
+        parts = text.split(",")
+        if len(parts) != 2 or not all(parts):
+            print(f"spacing: --pair {text!r} is not two labels A,B", file=sys.stderr)
+            return 2
+        pairs.append(tuple(parts))
+    try:
+        res = pair_spacing(args.gds, args.cell, pairs, args.netlist)
+    except SpacingError as exc:
+        print(f"spacing: {exc}", file=sys.stderr)
+        return 1
+    for a, b in pairs:
+        print(f"pair_{a}_{b}_um = {res[(a, b)]:.4f}")
+    print(f"pair_min_um = {res['min']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,7 +8,7 @@ signoff/pending that keeps it open. Updated by each issue.
 |---|---|---|---|
 | R1 | the macro's LVS compared the tiler with itself | open for the macro. The one tiled layout so far, rfs_plain_array_2x2, is compared by signoff lvs with a CDL written by hand in cells/rfs_plain_array_2x2/, apart from rfslices/tiler.py | `signoff run signoff/rfslices.toml` lvs item rfs_plain_array_2x2 (56 devices, 20 ports); open: brief:macro:rfs_rf16x8_dice, brief:fault:read_port_swap |
 | R2 | RE gated the read word lines | open: no periphery slice exists yet | brief:cell:rfs_predec24_1, brief:cell:rfs_read_port_1, brief:macro:rfs_rf16x8_dice |
-| R3 | one write bit line served both nodes of a sensitive pair | the template gives each column four write lines on their own Metal2 tracks (WBLa, WBLc, WBLBb, WBLBd) beside RBL and RBLB; rfs_plain_bit carries WBLc and WBLBd through on those tracks. The DICE cell that uses all four is not built yet | template.toml [bitlines], docs/template.md; tests/test_template.py (two lines on one track fail); open: brief:cell:rfs_dice_bit, brief:set:study |
+| R3 | one write bit line served both nodes of a sensitive pair | each column has four write lines on their own Metal2 tracks (WBLa, WBLc, WBLBb, WBLBd) beside RBL and RBLB. rfs_dice_bit connects each through its own access NMOS to one node: X1-WBLa, X3-WBLc, X2-WBLBb, X4-WBLBd, and its layout matches that CDL (MA1..MA4); rfs_plain_bit carries WBLc and WBLBd through. The SET cases on the write lines, driven by the extracted write driver, are not built yet | `signoff run signoff/rfslices.toml` lvs item rfs_dice_bit (20 devices, 11 ports match) and rfs_dice_array_2x2 (two words share each write line, one node a word); tests/test_template.py (two lines on one track fail); open: brief:cell:rfs_write_driver_1, brief:set:study |
 | R4 | a strike in the write control could write a wrong word | open | brief:cell:rfs_wen_cg_1, brief:set:study |
 | R5 | the SET bench could not tell a failed write from a flip | open | brief:set:study, brief:fault:dice_cut_wire |
 | R6 | the run budgets did not add up | .ci/run prints each stage's time, the ngspice runs of the project's stages and those signoff recorded, and signoff's seconds per check. Timed once on two cores (see below) | .ci/run; the run recorded below |

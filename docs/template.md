@@ -100,3 +100,40 @@ GDS is cached under build/devices/, named by its parameters.
 The third slot of the column (x beyond the read strip) is left empty in rfs_plain_bit: it
 holds rfs_dice_bit's second storage strip, and WBLc and WBLBd pass over it on their
 tracks, so that both bit cells have the same pins on the same tracks.
+
+## rfs_dice_bit floorplan and the sensitive pairs
+
+| item | value |
+|---|---|
+| storage strip S_A (X1, X2 n+ drains), first contact column | x = 0.37 |
+| read strip, first contact column | x = 3.08 |
+| storage strip S_C (X3, X4 n+ drains), first contact column | x = 5.63 |
+| storage NMOS diffusion | y = 0.8 .. 1.2 |
+| storage PMOS diffusion | y = 3.0 .. 3.3 |
+| node lines on Metal3 | X1 y = 2.94, X2 y = 1.68, X3 y = 2.1, X4 y = 0.84 |
+| sizes (w / l, um) | storage_n_w 0.4, access_l 0.2, l 0.13, storage_p_w 0.3, read_n_w 0.7, read_p_w 0.64 |
+
+How the placement was chosen. The same-value pairs are X1/X3 and X2/X4 (a stored 1 is
+X1..X4 = 1, 0, 1, 0). Each pair's n+ drains lie in different storage strips, with the read
+strip between them. The band between NMOS and PMOS has two Metal1 tracks. With a strip's
+PMOS above its own NMOS (X1, X2 over X1, X2), each gate column carries two nets (N1 gated
+by X2 under P1 gated by X4, ...); the project found no routing of that strip with the two
+band tracks and the Metal2 room between the bit lines within the 8.16 um column, so each
+gate column carries one net on both devices, as in a latch. With the DICE equations (the
+PMOS of Xi gated by X(i-1), the NMOS by X(i+1)) that puts P(i+2) above N(i): the p+ drain
+above each node's n+ drain belongs to its same-value partner. Those two drains are the
+nearest of any pair. The floorplan
+holds them apart as far as the row allows: the storage NMOS sits as low as the poly
+bridge of the access gates under it lets it (Gat.b), and the storage PMOS as high as
+pSD.i lets it under the template's pSD band. Of the two drains of such a pair, one is
+n+ and one p+: for either stored value only one of them is a junction that a strike can
+push away from the stored level.
+
+| pair | least edge-to-edge distance of their source/drain diffusions |
+|---|---|
+| X1/X3 | 1.80 um |
+| X2/X4 | 1.80 um |
+
+Measured by rfslices/see/spacing.py on build/gds/rfs_dice_bit.gds (the same measurement as
+signoff's bench spacing_dice_bit). The specification's stretch goal is 2.0 um; the least
+is 1.80 um, short of it, and signoff/pending says so.
