@@ -227,3 +227,36 @@ class Strip:
     def m1(self):
         """Metal1 over a contact column, as the generator draws it: y range."""
         return (round(self.y0 + 0.07, 3), round(self.y1 - 0.07, 3))
+
+
+# --- the row frame shared by the tapless bit slices ------------------------------------------
+def bit_frame(sl: Slice) -> None:
+    """NWell, the kit's two pSD bands, the Metal1 rails and their pins, across the slice."""
+    tpl, W = sl.tpl, sl.width
+    nw = tpl["nwell"]
+    sl.box("NWell", -nw["overhang_um"], nw["bottom_um"], W + nw["overhang_um"], nw["top_um"])
+    ov = tpl.get("psd", "overhang_um")
+    for lo, hi in (tpl.get("psd", "pmos_um"), tpl.get("psd", "tie_um")):
+        sl.box("pSD", -ov, lo, W + ov, hi)
+    for net, key in (("VSS", "vss_um"), ("VDD", "vdd_um")):
+        lo, hi = tpl.get("rails", key)
+        sl.box("Metal1", 0, lo, W, hi)
+        sl.pin("Metal1", net, 0, lo, W, hi)
+
+
+def word_lines(sl: Slice) -> None:
+    """The three word lines on their Metal3 tracks across the slice, as pins."""
+    wl = sl.tpl["wordlines"]
+    h = wl["width_um"] / 2
+    for name in ("WWL", "RWL", "RWLB"):
+        y = wl[name]
+        sl.box("Metal3", 0, y - h, sl.width, y + h)
+        sl.pin("Metal3", name, 0, y - h, sl.width, y + h)
+
+
+def bit_line(sl: Slice, name: str, pin_height: float = 0.40) -> None:
+    """A bit line straight on its Metal2 track over the slice's height, pinned at the bottom."""
+    bl = sl.tpl["bitlines"]
+    x, h = bl[name], bl["width_um"] / 2
+    sl.box("Metal2", x - h, 0, x + h, sl.tpl.height)
+    sl.pin("Metal2", name, x - h, 0, x + h, pin_height)

@@ -24,8 +24,8 @@ from __future__ import annotations
 
 import math
 
-from ..layout import Slice, Strip
-from ..template import BITLINES, WORDLINES, Template
+from ..layout import Slice, Strip, bit_frame, bit_line, word_lines
+from ..template import BITLINES, Template
 
 NAME = "rfs_dice_bit"
 CLASS = "CORE"
@@ -61,7 +61,6 @@ PLAN = {
 NODE_TRACKS = {"X4": 0.84, "X2": 1.68, "X3": 2.10, "X1": 2.94}
 PAD_H = 0.21
 GRID = 0.005
-M2_MIN_LEN = 0.72            # M2.d 0.144 um2 of a 0.2 um wire
 EDGE_M2 = 0.21               # inner Metal2 kept M2.b from the top and bottom edges
 WBL_CLEAR = 0.31             # a Metal2 pad's edge from a bit line's centre: 0.1 + M2.b
 
@@ -105,7 +104,6 @@ def _pad(sl, x, y, half=0.22):
 
 def build(tpl: Template) -> Slice:
     W = tpl.bit_width
-    H = tpl.height
     sl = Slice(NAME, W, tpl)
     s, p = SIZES, PLAN
     l, la = s["l"], s["access_l"]
@@ -126,17 +124,9 @@ def build(tpl: Template) -> Slice:
         assert pm.contacts == n.contacts[1:4] and pm.gates == n.gates[1:3]
 
     # --- wells, implants, rails ------------------------------------------------------------
-    nw = tpl["nwell"]
-    sl.box("NWell", -nw["overhang_um"], nw["bottom_um"], W + nw["overhang_um"], nw["top_um"])
-    ov = tpl.get("psd", "overhang_um")
-    for lo, hi in (tpl.get("psd", "pmos_um"), tpl.get("psd", "tie_um")):
-        sl.box("pSD", -ov, lo, W + ov, hi)
+    bit_frame(sl)
     vss = tpl.get("rails", "vss_um")
     vdd = tpl.get("rails", "vdd_um")
-    sl.box("Metal1", 0, vss[0], W, vss[1])
-    sl.box("Metal1", 0, vdd[0], W, vdd[1])
-    sl.pin("Metal1", "VSS", 0, vss[0], W, vss[1])
-    sl.pin("Metal1", "VDD", 0, vdd[0], W, vdd[1])
     for nst, pst in ((sa_n, sa_p), (sc_n, sc_p), (r_n, r_p)):
         x = nst.contacts[2]
         sl.box("Metal1", x - 0.13, vss[1] - 0.01, x + 0.13, nst.m1[0] + 0.01)
@@ -250,13 +240,8 @@ def build(tpl: Template) -> Slice:
 
     # --- bit lines, word lines, node lines ------------------------------------------------
     for name in BITLINES:
-        x = bl[name]
-        sl.box("Metal2", x - bl["width_um"] / 2, 0, x + bl["width_um"] / 2, H)
-        sl.pin("Metal2", name, x - bl["width_um"] / 2, 0, x + bl["width_um"] / 2, 0.40)
-    for name in WORDLINES:
-        y = wl[name]
-        sl.box("Metal3", 0, y - wl["width_um"] / 2, W, y + wl["width_um"] / 2)
-        sl.pin("Metal3", name, 0, y - wl["width_um"] / 2, W, y + wl["width_um"] / 2)
+        bit_line(sl, name)
+    word_lines(sl)
     taps = {
         "X1": (sa_n.contacts[1], g_d2, sc_n.contacts[2]),
         "X2": (sa_n.contacts[2], g_d1, sc_n.contacts[3]),

@@ -18,8 +18,8 @@ hops; Metal3 the word lines and Q's hop over the read strip.
 """
 from __future__ import annotations
 
-from ..layout import Slice, Strip
-from ..template import BITLINES, WORDLINES, Template
+from ..layout import Slice, Strip, bit_frame, bit_line, word_lines
+from ..template import Template
 
 NAME = "rfs_plain_bit"
 CLASS = "CORE"
@@ -81,20 +81,10 @@ def build(tpl: Template) -> Slice:
     c_rbl, c_nr1, c_rvss, c_nr2, c_rblb = r_n.contacts
     g_dqb, g_rwl1, g_rwl2, g_dq = r_n.gates
 
-    # --- wells and implants (the template's edges) ---------------------------------------
-    nw = tpl["nwell"]
-    sl.box("NWell", -nw["overhang_um"], nw["bottom_um"], W + nw["overhang_um"], nw["top_um"])
-    ov = tpl.get("psd", "overhang_um")
-    for lo, hi in (tpl.get("psd", "pmos_um"), tpl.get("psd", "tie_um")):
-        sl.box("pSD", -ov, lo, W + ov, hi)
-
-    # --- rails -------------------------------------------------------------------------
+    # --- wells, implants, rails --------------------------------------------------------------
+    bit_frame(sl)
     vss = tpl.get("rails", "vss_um")
     vdd = tpl.get("rails", "vdd_um")
-    sl.box("Metal1", 0, vss[0], W, vss[1])
-    sl.box("Metal1", 0, vdd[0], W, vdd[1])
-    sl.pin("Metal1", "VSS", 0, vss[0], W, vss[1])
-    sl.pin("Metal1", "VDD", 0, vdd[0], W, vdd[1])
     for x, strip in ((c_vss, sa_n), (c_rvss, r_n)):
         sl.box("Metal1", x - 0.13, vss[1] - 0.01, x + 0.13, strip.m1[0] + 0.01)
     for x, strip in ((c_vss, sa_p), (c_rvss, r_p)):
@@ -138,8 +128,7 @@ def build(tpl: Template) -> Slice:
     sl.node_label("Metal1", "QB", g_n1, y_lo)
     # Q: PMOS Q drops to the upper track, NMOS Q hops up on Metal2; the upper wire reaches
     # N2/P2, then Metal3 carries Q over the read strip to dQ.
-    q_stub_a = round(g_n1 + (g_n2 - g_n1) / 2 + 0.0, 3)
-    q_stub_a = 1.44 if abs(q_stub_a - 1.44) < 0.1 else q_stub_a
+    q_stub_a = c_vss                # the middle column: Metal2 free between the two hops
     upper_wire(c_q - 0.13, g_n2 + 0.145)
     sl.box("Metal1", c_q - 0.13, y_up, c_q + 0.13, sa_p.m1[0] + 0.01)
     sl.via("Metal1", "Metal2", c_q, sa_n.mid)
@@ -155,10 +144,7 @@ def build(tpl: Template) -> Slice:
     sl.node_label("Metal1", "Q", c_q, y_up)
 
     # --- word lines ---------------------------------------------------------------------------
-    for name in WORDLINES:
-        y = wl[name]
-        sl.box("Metal3", 0, y - wl["width_um"] / 2, W, y + wl["width_um"] / 2)
-        sl.pin("Metal3", name, 0, y - wl["width_um"] / 2, W, y + wl["width_um"] / 2)
+    word_lines(sl)
     # WWL: each access gate's bottom pad runs to a free Metal2 track, up to Metal3.
     for g, x in ((g_a1, c_q + 0.01), (g_a2, round(c_qb - 0.05, 3))):
         sl.box("Metal1", min(g, x) - 0.145, yb - PAD_H / 2, max(g, x) + 0.145, yb + PAD_H / 2)
@@ -184,12 +170,10 @@ def build(tpl: Template) -> Slice:
 
     # --- bit lines ----------------------------------------------------------------------------
     def bitline(name, taps):
-        """Metal2 line on its track, with a via on each contact column it serves; a column
+        """A bit line on its track, with a via on each contact column it serves; a column
         off the track is reached by a pad that overlaps the track."""
-        x = bl[name]
-        w2 = bl["width_um"] / 2
-        sl.box("Metal2", x - w2, 0, x + w2, H)
-        sl.pin("Metal2", name, x - w2, 0, x + w2, 0.40)
+        bit_line(sl, name)
+        x, w2 = bl[name], bl["width_um"] / 2
         for cx, cy, reach in taps:
             sl.via("Metal1", "Metal2", cx, cy)
             if reach:
