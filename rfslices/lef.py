@@ -14,6 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gdsio import read_cell
+
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0)}
 PIN_PURPOSE = 2
 TEXT_PURPOSES = (25, 2, 1)
@@ -44,17 +46,7 @@ def _rects(region: db.Region):
 
 
 def _read(gds: Path, cell: str):
-    if not Path(gds).is_file():
-        raise LefError(f"{gds} does not exist")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as exc:
-        raise LefError(f"{gds} cannot be read: {exc}") from exc
-    top = ly.cell(cell)
-    if top is None:
-        raise LefError(f"{gds} has no cell {cell}")
-    return ly, top
+    return read_cell(gds, cell, LefError)
 
 
 def _layer_region(ly, top, ld, top_only=False):

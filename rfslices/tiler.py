@@ -16,6 +16,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gdsio import read_cell
 from .layout import DBU, LAYERS, um
 from .template import BITLINES, WORDLINES, Template
 
@@ -52,16 +53,7 @@ def columns(bits: int, interval: int) -> list:
 
 
 def _load(layout: db.Layout, gds: Path, name: str) -> db.Cell:
-    if not Path(gds).is_file():
-        raise TilerError(f"{gds} does not exist: build the slice first")
-    src = db.Layout()
-    try:
-        src.read(str(gds))
-    except RuntimeError as exc:
-        raise TilerError(f"{gds} cannot be read: {exc}") from exc
-    cell = src.cell(name)
-    if cell is None:
-        raise TilerError(f"{gds} has no cell {name}")
+    src, cell = read_cell(gds, name, TilerError)
     target = layout.create_cell(name)
     target.copy_tree(cell)
     return target

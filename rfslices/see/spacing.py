@@ -24,6 +24,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..gdsio import read_cell
+
 DBU = 0.001
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
@@ -43,17 +45,7 @@ def _layer(ly, ld):
 
 def node_diffusions(gds, cell: str, nodes) -> dict:
     """{node: Region of its source/drain diffusion (dbu)} found by connectivity."""
-    path = Path(gds)
-    if not path.is_file():
-        raise SpacingError(f"{gds} does not exist")
-    ly = db.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as exc:
-        raise SpacingError(f"{gds} cannot be read: {exc}") from exc
-    top = ly.cell(cell)
-    if top is None:
-        raise SpacingError(f"{gds} has no cell {cell}")
+    ly, top = read_cell(gds, cell, SpacingError)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     reg = {n: l2n.make_layer(_layer(ly, ld), n) for n, ld in LAYERS.items()}
     sd = reg["Activ"] - reg["GatPoly"]

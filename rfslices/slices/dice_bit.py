@@ -25,17 +25,12 @@ from __future__ import annotations
 import math
 
 from ..layout import Slice, Strip, bit_frame, bit_line, word_lines
+from . import BIT_PINS
 from ..template import BITLINES, Template
 
 NAME = "rfs_dice_bit"
 CLASS = "CORE"
-PINS = {
-    "WWL": ("INPUT", "SIGNAL"), "RWL": ("INPUT", "SIGNAL"), "RWLB": ("INPUT", "SIGNAL"),
-    "WBLa": ("INPUT", "SIGNAL"), "WBLc": ("INPUT", "SIGNAL"),
-    "WBLBb": ("INPUT", "SIGNAL"), "WBLBd": ("INPUT", "SIGNAL"),
-    "RBL": ("OUTPUT TRISTATE", "SIGNAL"), "RBLB": ("OUTPUT TRISTATE", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
-}
+PINS = BIT_PINS
 NODES = ("X1", "X2", "X3", "X4")
 # Same-value pairs (a stored 1 is X1..X4 = 1, 0, 1, 0).
 SENSITIVE_PAIRS = (("X1", "X3"), ("X2", "X4"))

@@ -19,17 +19,12 @@ hops; Metal3 the word lines and Q's hop over the read strip.
 from __future__ import annotations
 
 from ..layout import Slice, Strip, bit_frame, bit_line, word_lines
+from . import BIT_PINS
 from ..template import Template
 
 NAME = "rfs_plain_bit"
 CLASS = "CORE"
-PINS = {
-    "WWL": ("INPUT", "SIGNAL"), "RWL": ("INPUT", "SIGNAL"), "RWLB": ("INPUT", "SIGNAL"),
-    "WBLa": ("INPUT", "SIGNAL"), "WBLc": ("INPUT", "SIGNAL"),
-    "WBLBb": ("INPUT", "SIGNAL"), "WBLBd": ("INPUT", "SIGNAL"),
-    "RBL": ("OUTPUT TRISTATE", "SIGNAL"), "RBLB": ("OUTPUT TRISTATE", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
-}
+PINS = BIT_PINS
 
 # Device sizes (um). The access devices are longer than the pull-downs so that a word line
 # raised with both write lines high leaves the word in place (architecture 5.1).
