@@ -40,3 +40,17 @@ limited to two cores.
 
 ngspice runs: none (no bench exists yet), 0 core-minutes of simulation. The same run on all
 8 cores took 32 s.
+
+Run: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, at commit ac2d45d
+(adds rfs_dice_bit, rfs_dice_array_2x2 and the spacing_dice_bit bench).
+
+| stage | time (s) |
+|---|---|
+| install (venv, pytest) | 11 |
+| test (`make test`, 198 tests) | 5 |
+| views (`make -j2 views`) | 4 |
+| signoff (`make signoff`: drc 28 s, abutment 40 s, spec 28 s with the spacing bench at three corners, lvs 4 s, pex 4 s; checks run in parallel) | 41 |
+| whole run (wall clock) | 61 |
+
+ngspice runs: none in CI (the spacing bench measures the layout, it simulates nothing), 0
+core-minutes of simulation.
