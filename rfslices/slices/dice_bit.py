@@ -237,13 +237,13 @@ def build(tpl: Template) -> Slice:
     for name in BITLINES:
         bit_line(sl, name)
     word_lines(sl)
-    taps = {
+    line_ends = {
         "X1": (sa_n.contacts[1], g_d2, sc_n.contacts[2]),
         "X2": (sa_n.contacts[2], g_d1, sc_n.contacts[3]),
         "X3": (sa_n.contacts[2], g_d2, sc_n.contacts[1]),
         "X4": (sa_n.contacts[3], g_d1, sc_n.contacts[2]),
     }
-    for net, xs in taps.items():
+    for net, xs in line_ends.items():
         y = NODE_TRACKS[net]
         sl.box("Metal3", min(xs) - 0.145, y - 0.10, max(xs) + 0.145, y + 0.10)
 
