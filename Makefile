@@ -5,8 +5,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rfslices.toml
 
-SLICES := rfs_dice_bit rfs_plain_bit rfs_tap_edge
-ARRAYS := rfs_plain_array_2x2 rfs_dice_array_2x2
+# The cell lists live in rfslices/cells.py.
+SLICES := $(shell $(PYTHON) -m rfslices cells slices)
+ARRAYS := $(shell $(PYTHON) -m rfslices cells arrays)
+ifeq ($(strip $(SLICES)),)
+$(error `$(PYTHON) -m rfslices cells slices` listed no slice)
+endif
 CELLS := $(SLICES) $(ARRAYS)
 
 SRC := template.toml $(wildcard rfslices/*.py rfslices/slices/*.py rfslices/magic/*.tcl)
@@ -26,9 +30,8 @@ lef: $(BUILT_LEF)
 build/gds/%.gds: $(SRC)
 	$(PYTHON) -m rfslices gds $*
 
-# A tiled array is drawn from its slices' GDS.
-build/gds/rfs_plain_array_2x2.gds: build/gds/rfs_plain_bit.gds build/gds/rfs_tap_edge.gds
-build/gds/rfs_dice_array_2x2.gds: build/gds/rfs_dice_bit.gds build/gds/rfs_tap_edge.gds
+# A tiled array is drawn from the slices' GDS.
+$(ARRAYS:%=build/gds/%.gds): $(SLICES:%=build/gds/%.gds)
 
 build/lef/%.lef: build/gds/%.gds rfslices/lef.py
 	$(PYTHON) -m rfslices lef $*

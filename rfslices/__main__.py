@@ -3,7 +3,7 @@
     python3 -m rfslices gds CELL      build/gds/CELL.gds
     python3 -m rfslices lef CELL      build/lef/CELL.lef from build/gds/CELL.gds
     python3 -m rfslices template-doc  docs/template.md (or --out PATH)
-    python3 -m rfslices cells         the cell names, one a line
+    python3 -m rfslices cells [slices|arrays]   the cell names, one a line
 """
 from __future__ import annotations
 
@@ -50,10 +50,12 @@ def main(argv=None) -> int:
         p.add_argument("cells", nargs="+")
     p = sub.add_parser("template-doc")
     p.add_argument("--out", default=str(ROOT / "docs" / "template.md"))
-    sub.add_parser("cells")
+    p = sub.add_parser("cells")
+    p.add_argument("kind", nargs="?", choices=("slices", "arrays"))
     args = ap.parse_args(argv)
     if args.cmd == "cells":
-        print("\n".join(cells.names()))
+        chosen = {"slices": list(cells.SLICES), "arrays": list(cells.ARRAYS)}.get(args.kind, cells.names())
+        print(" ".join(chosen))
         return 0
     tpl = template.load()
     if args.cmd == "gds":

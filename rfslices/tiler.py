@@ -54,6 +54,9 @@ def columns(bits: int, interval: int) -> list:
 
 def _load(layout: db.Layout, gds: Path, name: str) -> db.Cell:
     src, cell = read_cell(gds, name, TilerError)
+    bl = src.find_layer(*LAYERS["prBoundary"])
+    if bl is None or cell.bbox_per_layer(bl).empty():
+        raise TilerError(f"{gds}: {name} has no prBoundary to place it by")
     target = layout.create_cell(name)
     target.copy_tree(cell)
     return target
@@ -69,6 +72,11 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
     H = tpl.height
     pitch = tpl.bit_width
     tap_w = tpl.get("taps", "width_um")
+    for cell, want in ((bit, pitch), (tap, tap_w)):
+        b = cell.dbbox_per_layer(ly.layer(*LAYERS["prBoundary"]))
+        if abs(b.width() - want) > 1e-6 or abs(b.height() - H) > 1e-6 or b.left != 0 or b.bottom != 0:
+            raise TilerError(f"{cell.name} is {b.width():g} x {b.height():g} um at ({b.left:g}, {b.bottom:g}); "
+                             f"the template places it as {want:g} x {H:g} um at the origin")
     order = columns(bits, tpl.get("taps", "interval_columns"))
     xs = []
     x = 0.0

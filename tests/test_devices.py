@@ -3,11 +3,13 @@ from __future__ import annotations
 
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from rfslices import devices
 from rfslices.devices import DeviceError, Mos, Tie, generate
 
 NMOS = "sg13_lv_nmos"
@@ -184,3 +186,31 @@ def test_second_generate_reuses_cached_file(nmos_gds):
     again = generate([Mos(NMOS, 0.5, 0.13)], out)
     assert again[dev] == gds
     assert gds.stat().st_mtime_ns == before
+
+
+def test_magic_tap_types_carry_layers_a_row_must_not(tmp_path):
+    # docs/template.md: Magic's `ptap` and `ntap` types write Substrate (40/0) and nBuLay (32/0);
+    # the ties drawn by rfslices/devices.py (psd/psc, nsd/nsc) write neither.
+    script = tmp_path / "taps.tcl"
+    script.write_text("\n".join([
+        "units microns", "load probe -silent",
+        "box 0 0 1 1", "paint ptap", "box 0.2 0.2 0.36 0.36", "paint ptapc",
+        "box 0 3 1 4", "paint ntap", "box 0.2 3.2 0.36 3.36", "paint ntapc",
+        "box -0.5 2.5 1.5 4.5", "paint nwell",
+        f"gds write {{{tmp_path / 'probe.gds'}}}", "quit -noprompt", ""]))
+    run = subprocess.run(devices.magic_command(script), cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+
+    def layers(path):
+        ly = db.Layout()
+        ly.read(str(path))
+        return {(ly.get_info(li).layer, ly.get_info(li).datatype) for li in ly.layer_indexes()
+                if not ly.top_cell().bbox_per_layer(li).empty()}
+
+    assert {(40, 0), (32, 0)} <= layers(tmp_path / "probe.gds")
+    ties = devices.generate([devices.Tie("ptap1", (0.0, 0.0, 1.0, 1.0), ((0.2, 0.2),)),
+                             devices.Tie("ntap1", (0.0, 0.0, 1.0, 1.0), ((0.2, 0.2),))],
+                            tmp_path / "dev")
+    for path in ties.values():
+        assert not {(40, 0), (32, 0)} & layers(path)

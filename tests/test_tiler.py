@@ -149,3 +149,22 @@ def test_tile_test_labels_word_and_bit_lines(tmp_path, slices):
     assert _texts(ly, top, 10, 25) == sorted(
         f"{n}{c}" for n in ("WBLa", "WBLBb", "RBL", "RBLB", "WBLc", "WBLBd") for c in (0, 1))
     assert _texts(ly, top, 8, 25) == ["VDD", "VSS", "VSS"]
+
+
+def test_tile_test_refuses_a_slice_of_the_wrong_size(tmp_path, gds):
+    # A bit slice 0.48 um narrower than the column pitch would leave a gap in every row.
+    narrow = gds("narrow.gds", "rfs_bit_n", [("prBoundary", 0.0, 0.0, 7.68, 3.78)])
+    tap = gds("tap2.gds", "rfs_tap_edge", [("prBoundary", 0.0, 0.0, 0.96, 3.78)])
+    with pytest.raises(TilerError, match="7.68 x 3.78"):
+        tile_test("rfs_arr", "rfs_bit_n", narrow, tap, 2, 2, TPL, tmp_path / "a.gds")
+    tall = gds("tall.gds", "rfs_tap_edge", [("prBoundary", 0.0, 0.0, 0.96, 7.56)])
+    bit = gds("bit2.gds", "rfs_bit_t", [("prBoundary", 0.0, 0.0, 8.16, 3.78)])
+    with pytest.raises(TilerError, match="0.96 x 7.56"):
+        tile_test("rfs_arr", "rfs_bit_t", bit, tall, 2, 2, TPL, tmp_path / "b.gds")
+
+
+def test_tile_test_refuses_a_slice_without_boundary(tmp_path, gds):
+    bare = gds("bare.gds", "rfs_bit_b", [("Metal1", 0.0, 0.0, 8.16, 0.2)])
+    tap = gds("tap3.gds", "rfs_tap_edge", [("prBoundary", 0.0, 0.0, 0.96, 3.78)])
+    with pytest.raises(TilerError, match="no prBoundary"):
+        tile_test("rfs_arr", "rfs_bit_b", bare, tap, 2, 2, TPL, tmp_path / "c.gds")

@@ -48,7 +48,6 @@ BOTTOM_PAD_Y = 0.505        # via/contact centre of the pads below the NMOS diff
 EDGE = 0.21                 # inner Metal2 keeps M2.b from the top and bottom edges, where a
                             # neighbour's bit line may end
 WWL_STUB_W = 0.24           # the WWL stubs are short: 0.24 um wide for M2.d
-M2_MIN_LEN = 0.72           # M2.d: 0.144 um2 of a 0.2 um wire
 
 
 def build(tpl: Template) -> Slice:

@@ -8,8 +8,8 @@ whole width, one contact a site at x = 0.16 + 0.48 k), so that the slice abuts k
 from __future__ import annotations
 
 from ..devices import Tie
-from ..layout import Slice
-from ..template import WORDLINES, Template
+from ..layout import Slice, word_lines
+from ..template import Template
 
 NAME = "rfs_tap_edge"
 CLASS = "CORE WELLTAP"
@@ -111,11 +111,7 @@ def build(tpl: Template) -> Slice:
     sl.pin("Metal1", "VDD", 0, vdd[0], w, vdd[1])
 
     # Word lines, passed through on their Metal3 tracks.
-    wl = tpl["wordlines"]
-    for name in WORDLINES:
-        y = wl[name]
-        sl.box("Metal3", 0, y - wl["width_um"] / 2, w, y + wl["width_um"] / 2)
-        sl.pin("Metal3", name, 0, y - wl["width_um"] / 2, w, y + wl["width_um"] / 2)
+    word_lines(sl)
 
     sl.boundary()
     return sl

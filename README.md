@@ -33,8 +33,9 @@ brief not built yet, so no release is made while it holds a row.
 
     template.toml         the template's numbers; docs/template.md is written from it
     rfslices/             Python package: template.py, devices.py (+ magic/devices.tcl),
-                          layout.py, slices/ (one module a slice), tiler.py, lef.py,
-                          kitedges.py, taps.py, templatedoc.py
+                          layout.py, gdsio.py, slices/ (one module a slice), cells.py (the
+                          cell lists), tiler.py, lef.py, kitedges.py, taps.py,
+                          templatedoc.py, see/ (SET-study measurements: spacing.py)
     cells/CELL/CELL.cdl   hand-written schematics, apart from the layout
     lef/                  generated LEF abstracts (committed; `make update-views`)
     signoff/              rfslices.toml, the locked rfslices.limits.toml, pending

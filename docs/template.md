@@ -58,8 +58,9 @@ NWell bottom therefore abuts all of them.
 The tap slice is 0.96 um wide. Its ties are painted in Magic with the kit's tie types as
 sg13g2::subconn_draw paints them: psd/psc (ptap1, p+ in the substrate) and nsd/nsc (ntap1, n+
 in NWell). Magic's IHP tech has no generator cell for ntap1 or ptap1. Its `ptap` and `ntap`
-types are not used: in a Magic run of this project they wrote the Substrate (40/0) and
-nBuLay (32/0) layers into the GDS, which a standard-cell row must not carry.
+types are not used: they write the Substrate (40/0) and nBuLay (32/0) layers into the
+GDS, which a standard-cell row must not carry (tests/test_devices.py runs Magic on both
+kinds and checks it).
 
 | tie body | x extent in the tap | why |
 |---|---|---|
