@@ -244,6 +244,20 @@ def bit_frame(sl: Slice) -> None:
         sl.pin("Metal1", net, 0, lo, W, hi)
 
 
+def rail_ties(sl: Slice) -> None:
+    """ptap1 under VSS and ntap1 under VDD across the slice, as the kit's cells tie their rails.
+
+    Activ under both rails over the whole width and one contact a site at x = 0.16 + 0.48 k,
+    the kit's edge arithmetic: abutting contacts of two cells then merge into legal bars.
+    """
+    t = sl.tpl["ties"]
+    cols = [round(t["cont_x0_um"] + k * sl.tpl.site, 3) for k in range(int(round(sl.width / sl.tpl.site)))]
+    for kind, activ, cont in (("ptap1", "vss_activ_um", "vss_cont_um"),
+                              ("ntap1", "vdd_activ_um", "vdd_cont_um")):
+        lo, hi = t[activ]
+        sl.place(dev.Tie(kind, (0.0, lo, sl.width, hi), tuple((x, t[cont][0]) for x in cols)), 0, 0)
+
+
 def word_lines(sl: Slice) -> None:
     """The three word lines on their Metal3 tracks across the slice, as pins."""
     wl = sl.tpl["wordlines"]

@@ -8,7 +8,7 @@ whole width, one contact a site at x = 0.16 + 0.48 k), so that the slice abuts k
 from __future__ import annotations
 
 from ..devices import Tie
-from ..layout import Slice, word_lines
+from ..layout import Slice, rail_ties, word_lines
 from ..template import Template
 
 NAME = "rfs_tap_edge"
@@ -53,8 +53,6 @@ def build(tpl: Template) -> Slice:
     h = tpl.height
     sl = Slice(NAME, w, tpl)
     t = tpl["ties"]
-    site = tpl.site
-    rail_cols = [round(t["cont_x0_um"] + k * site, 3) for k in range(int(round(w / site)))]
 
     # pSD: the kit's band over the VSS tie, and over the ptap1 body a block kept pSD.b/2 in
     # from each side (two tap slices may abut) and pSD.b below the neighbours' PMOS band.
@@ -73,11 +71,8 @@ def build(tpl: Template) -> Slice:
     mid = round(w / 2 - 0.08, 3)
     body_top = round(min(body_psd_top - PSD_C1, nw_lo - NW_F), 3)
     px0 = tie_extents(tpl)["ptap1"][0]
-    rail = Tie("ptap1", (0.0, vss_a[0], w, vss_a[1]),
-               tuple((x, t["vss_cont_um"][0]) for x in rail_cols))
     body = Tie("ptap1", (px0, vss_a[1], round(w - px0, 3), body_top),
                _contacts([mid], t["vss_cont_um"][1] + CNT_B, body_top - CNT_C))
-    sl.place(rail, 0, 0)
     sl.place(body, 0, 0)
 
     # ntap1: rail tie across the width (the kit's), body kept pSD.d1 from the widest kit pSD
@@ -85,12 +80,10 @@ def build(tpl: Template) -> Slice:
     vdd_a = t["vdd_activ_um"]
     nx0 = tie_extents(tpl)["ntap1"][0]
     nbody_lo = round(nw_lo + NW_E, 3)
-    nrail = Tie("ntap1", (0.0, vdd_a[0], w, vdd_a[1]),
-                tuple((x, t["vdd_cont_um"][0]) for x in rail_cols))
     nbody = Tie("ntap1", (nx0, nbody_lo, round(w - nx0, 3), vdd_a[0]),
                 _contacts([mid], nbody_lo + CNT_C, t["vdd_cont_um"][0] - CNT_B))
-    sl.place(nrail, 0, 0)
     sl.place(nbody, 0, 0)
+    rail_ties(sl)
 
     # NWell over the upper part, finished 0.24 um beyond both sides as the kit's cells.
     nw = tpl["nwell"]
