@@ -41,3 +41,20 @@ def gds(tmp_path):
     def make(name, cell, boxes=(), labels=()):
         return write_gds(tmp_path / name, cell, boxes, labels)
     return make
+
+
+def extracted(cell: str) -> Path:
+    """Builds CELL's GDS and has `signoff extract` write build/extracted/CELL.spice."""
+    import shutil
+    import subprocess
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH: the extracted netlist cannot be made")
+    for cmd in ([sys.executable, "-m", "rfslices", "gds", cell],
+                ["signoff", "extract", "signoff/rfslices.toml", cell]):
+        run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        if run.returncode != 0:
+            pytest.fail(f"{' '.join(cmd)} failed:\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
+    out = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not out.is_file():
+        pytest.fail(f"signoff extract wrote no {out}")
+    return out
