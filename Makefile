@@ -1,11 +1,21 @@
-# hub-regfile-slices: `make` builds every view and runs sign-off; `make test` runs the tests.
-# Only a last line SIGNOFF PASS from `signoff run` is signed off (see README.md).
+# ----------------------------------------------------------------------------
+# Makefile             views, sign-off and tests of hub-regfile-slices
+# ----------------------------------------------------------------------------
+# `make` builds every view and runs sign-off; `make test` runs the tests. Only a last line
+# SIGNOFF PASS from `signoff run` is signed off.
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rfslices.toml
+VENV := build/venv
+PYTEST_VERSION := 8.3.4
 
-# The cell lists live in rfslices/cells.py.
+# tools the generators need
+ifneq ($(shell $(PYTHON) -c "import klayout.db" >/dev/null 2>&1 && echo yes),yes)
+$(error $(PYTHON) cannot import klayout.db: install KLayout's Python module, or set PYTHON to a Python that has it)
+endif
+
+# cell lists, from rfslices/cells.py
 SLICES := $(shell $(PYTHON) -m rfslices cells slices)
 ARRAYS := $(shell $(PYTHON) -m rfslices cells arrays)
 ifeq ($(strip $(SLICES)),)
@@ -17,17 +27,34 @@ SRC := template.toml $(wildcard rfslices/*.py rfslices/slices/*.py rfslices/magi
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views gds lef update-views docs signoff extract test clean
+.PHONY: all views gds lef update-views doc signoff extract test tools clean
 .DELETE_ON_ERROR:
 
 all: views signoff
 
-views: gds lef build/docs/template.md
+# ---------------------------------------------------------------------------- tools
+tools:
+	@command -v magic >/dev/null || { echo "make: magic is not on PATH (Magic 8.3 draws the kit's devices)"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) is not on PATH (the machine's sign-off command)"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "make: ngspice is not on PATH"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+
+# The tests' Python: a venv that sees the system's site packages (klayout.db) and holds the
+# pinned pytest, made on first use.
+$(VENV)/pytest-$(PYTEST_VERSION).stamp:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest==$(PYTEST_VERSION)
+	$(VENV)/bin/python -c "import klayout.db, pytest"
+	touch $@
+
+# ---------------------------------------------------------------------------- views
+views: gds lef build/doc/template.md
 
 gds: $(GDS)
 lef: $(BUILT_LEF)
 
-build/gds/%.gds: $(SRC)
+build/gds/%.gds: $(SRC) | tools
 	$(PYTHON) -m rfslices gds $*
 
 # A tiled array is drawn from the slices' GDS.
@@ -36,25 +63,27 @@ $(ARRAYS:%=build/gds/%.gds): $(SLICES:%=build/gds/%.gds)
 build/lef/%.lef: build/gds/%.gds rfslices/lef.py
 	$(PYTHON) -m rfslices lef $*
 
-build/docs/template.md: $(SRC) build/gds/rfs_tap_edge.gds build/gds/rfs_dice_bit.gds
+build/doc/template.md: $(SRC) build/gds/rfs_tap_edge.gds build/gds/rfs_dice_bit.gds
 	$(PYTHON) -m rfslices template-doc --out $@
 
-# Copies the views just built over the committed ones (lef/, docs/template.md). Signoff's
-# `rebuilt` check compares the two, so run this before committing a change to a view.
+# Signoff's `rebuilt` check compares the committed views with the built ones, so run this
+# before committing a change to a generator.
 update-views: views
 	cp $(BUILT_LEF) lef/
-	cp build/docs/template.md docs/template.md
+	cp build/doc/template.md doc/template.md
 
-docs: build/docs/template.md
+doc: build/doc/template.md
 
+# ---------------------------------------------------------------------------- sign-off
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
 extract: views
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# ---------------------------------------------------------------------------- tests
+test: $(VENV)/pytest-$(PYTEST_VERSION).stamp | tools
+	$(VENV)/bin/python -m pytest -q tests
 
 clean:
 	rm -rf build

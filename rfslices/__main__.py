@@ -2,7 +2,7 @@
 
     python3 -m rfslices gds CELL      build/gds/CELL.gds
     python3 -m rfslices lef CELL      build/lef/CELL.lef from build/gds/CELL.gds
-    python3 -m rfslices template-doc  docs/template.md (or --out PATH)
+    python3 -m rfslices template-doc  doc/template.md (or --out PATH)
     python3 -m rfslices cells [slices|arrays]   the cell names, one a line
 """
 from __future__ import annotations
@@ -49,7 +49,7 @@ def main(argv=None) -> int:
         p = sub.add_parser(cmd)
         p.add_argument("cells", nargs="+")
     p = sub.add_parser("template-doc")
-    p.add_argument("--out", default=str(ROOT / "docs" / "template.md"))
+    p.add_argument("--out", default=str(ROOT / "doc" / "template.md"))
     p = sub.add_parser("cells")
     p.add_argument("kind", nargs="?", choices=("slices", "arrays"))
     args = ap.parse_args(argv)
@@ -73,5 +73,18 @@ def main(argv=None) -> int:
     return 0
 
 
+def _main_one_line() -> int:
+    """main(), with a known failure printed as one line naming what is missing or wrong."""
+    from .devices import DeviceError
+    from .lef import LefError
+    from .template import TemplateError
+    from .tiler import TilerError
+    try:
+        return main()
+    except (DeviceError, LefError, TemplateError, TilerError) as exc:
+        print(f"rfslices: {exc}", file=sys.stderr)
+        return 1
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(_main_one_line())

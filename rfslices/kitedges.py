@@ -3,7 +3,7 @@
 The kit's cells are read only to measure what a slice must agree with where it abuts them:
 the NWell edges, the pSD edges, the rail ties and their contacts, and how close each cell
 keeps its other Activ and pSD to its sides. Nothing is copied. `python3 -m rfslices.kitedges`
-prints the figures that docs/template.md quotes.
+prints the figures that doc/template.md quotes.
 """
 from __future__ import annotations
 

@@ -189,7 +189,7 @@ def test_second_generate_reuses_cached_file(nmos_gds):
 
 
 def test_magic_tap_types_carry_layers_a_row_must_not(tmp_path):
-    # docs/template.md: Magic's `ptap` and `ntap` types write Substrate (40/0) and nBuLay (32/0);
+    # doc/template.md: Magic's `ptap` and `ntap` types write Substrate (40/0) and nBuLay (32/0);
     # the ties drawn by rfslices/devices.py (psd/psc, nsd/nsc) write neither.
     script = tmp_path / "taps.tcl"
     script.write_text("\n".join([

@@ -17,7 +17,7 @@ Each storage column's NMOS and PMOS share one gate net, so that the two Metal1 t
 band carry the strip's cross-coupling (as in rfs_plain_bit). The PMOS over an NMOS gated by
 X(i+1) is then P(i+2): the p+ drain above each node's n+ drain belongs to its same-value
 partner. The storage strips keep their NMOS low and their PMOS high in the row to hold those
-two drains apart (docs/template.md, rfs_dice_bit), and each pair's two n+ drains lie in
+two drains apart (doc/template.md, rfs_dice_bit), and each pair's two n+ drains lie in
 different strips, across the read strip. Metal3 carries X1..X4 across the slice.
 """
 from __future__ import annotations

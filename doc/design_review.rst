@@ -1,0 +1,172 @@
+..  --------------------------------------------------------------------------
+..  design_review.rst    the project's review table
+..  --------------------------------------------------------------------------
+
+=====================================
+hub-regfile-slices: the review table
+=====================================
+
+1. Findings
+===========
+
+The findings of the design reviews (R1..R9 on revision 1 of the architecture, S1..S6 on
+revision 2 and T1..T5 on revision 3) are listed below. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run of this project that covers it.
+Where the part is not built yet, the row names the line of signoff/pending that keeps it open.
+Severity is high where a single fault reaches a wrong stored word, a missed timing path or
+an unsound figure, and medium where a figure measures the wrong thing.
+
+.. list-table:: Findings and where they stand
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - The tiler wrote both the macro's GDS and its CDL, so a swapped read port or a shifted
+       column appeared in both and LVS matched.
+     - high
+     - The CDL of every tiled layout is written by hand (the test arrays) or, for the macro,
+       by a netlister that shares nothing with rfslices/tiler.py.
+     - lvs of rfs_plain_array_2x2 and rfs_dice_array_2x2 against their hand-written CDL;
+       open: brief:macro:rfs_rf16x8_dice, brief:fault:read_port_swap
+   * - R2
+     - RE gated the read word lines, so the output enabled with the old word still held.
+     - high
+     - RE reaches only the output stage of the read port; the read predecoders have EN tied
+       high.
+     - open: brief:cell:rfs_read_port_1, brief:cell:rfs_predec24_1, brief:macro:function
+   * - R3
+     - One write line served both nodes of a same-value pair, so a strike on it pulled X1 and
+       X3 down together in every word of the column.
+     - high
+     - Four write lines a column, one a node (X1-WBLa, X3-WBLc, X2-WBLBb, X4-WBLBd).
+     - lvs of rfs_dice_bit (MA1..MA4) and rfs_dice_array_2x2; tests/test_template.py (two
+       lines on one track fail); open for the strikes on the write lines: brief:set:study,
+       brief:cell:rfs_write_driver_1
+   * - R4
+     - A strike in the write control wrote a wrong word.
+     - high
+     - A DICE latch in the clock gate and the macro's wrong-word study.
+     - open: brief:cell:rfs_wen_cg_1, brief:macro:set
+   * - R5
+     - The SET bench could not tell a failed write from a flip, and the cut-wire copy left a
+       floating gate.
+     - high
+     - stored_ok printed before the strike, a failed write an error; the cut stub labelled
+       and set by .nodeset.
+     - open: brief:set:study, brief:fault:dice_cut_wire
+   * - R6
+     - The run budgets did not add up, and 8-core minutes were taken for 2-core ones.
+     - high
+     - Budgets in ngspice core-minutes; .ci/run prints each stage's time and the simulation
+       it spent; a two-core run is timed.
+     - .ci/run; doc/ci-timings.md
+   * - R7
+     - The macro's timing cannot be simulated on the full netlist in CI.
+     - high
+     - A critical-path netlist cut from the extracted macro, under a models configuration.
+     - open: brief:macro:rfs_rf16x8_dice
+   * - R8
+     - The area goal compared a routed macro with cells before placement.
+     - medium
+     - The locked goal is 0.75 times the routed kit array's core, 7,571 um2.
+     - the goal in signoff/rfslices.limits.toml; open: rfslices:goals:rfs_rf16x8_dice.area_um2
+   * - R9
+     - The periphery did not fit the floorplan's rows.
+     - high
+     - The read port may be two rows high at the column pitch; the left block is sized by the
+       clock gate and predecoders.
+     - open: brief:cell:rfs_read_port_1, brief:macro:rfs_rf16x8_dice
+   * - S1
+     - WE = 0, WCLK high: a strike on the latch node that holds WE pulses the one gated clock
+       and writes the word at WA.
+     - high
+     - Two gated clocks from the latch's two WE-valued nodes, each enabling one write
+       predecoder; a word line needs a line of each.
+     - open: case:S1
+   * - S2
+     - A read of the word being written settles after WCLK falls, and no arc from WCLK or WD
+       to DOUT lets static timing see it.
+     - high
+     - Write-through arcs in Liberty and the specify block.
+     - open: case:S2
+   * - S3
+     - The wrong-word figure counted only unaddressed words and kept the struck word's cells
+       as loads, so it could report the bound for a macro that is overwritten.
+     - high
+     - With WE = 0 any word's change counts; the reachable words are live cells preloaded
+       with data opposite to WD.
+     - open: case:S3
+   * - S4
+     - A strike on the flip-flop's single inverted clock opens all four master access devices
+       while the slave is open, and a new D is written.
+     - high
+     - Two separately generated clock copies, two series access NMOS in each path; strikes
+       with D equal and opposite to the stored word.
+     - open: case:S4
+   * - S5
+     - One complement data net feeds both nodes of a same-value pair in the flip-flop and the
+       clock gate, so one strike on it flips the latch.
+     - high
+     - One data stage a latch node; the write driver buffers WD once a gated clock.
+     - open: case:S5
+   * - S6
+     - Only X1/X3 and X2/X4 were declared sensitive and their spacing was taken over any
+       diffusion, while adjacent pairs flip at less charge a node.
+     - medium
+     - Pair strikes on all six pairs in both values; the spacing of exactly the two
+       junctions that each value makes sensitive.
+     - open: case:S6
+   * - T1
+     - The clock gate's four access NMOS shared one inverted WCLK, so one strike on it wrote
+       WE = 1 in a WE = 0 cycle.
+     - high
+     - Two access-clock copies and two series NMOS in each access path; a locked row for
+       set_wen_cg.
+     - open: case:T1
+   * - T2
+     - WCLK falling makes no DOUT edge, so a WCLK-falling arc has nothing to compare.
+     - high
+     - Write-through arcs as through a transparent latch: WCLK rising and WD with a when.
+     - open: case:T2
+   * - T3
+     - The wrong-word study on the full macro costs about 510 core-minutes.
+     - high
+     - A write-control netlist, sensitive junctions only, the mark and bound for WE = 0.
+     - open: case:T3
+   * - T4
+     - Every junction, value and corner with the full ladder needs thousands of runs.
+     - high
+     - The sensitive junction only; the ladder at typ_1p20V_25C, the mark and bound elsewhere.
+     - open: case:T4
+   * - T5
+     - The spacing bench was to read results of another bench, which signoff does not pass.
+     - medium
+     - The spacing bench prints all twelve (pair, value) distances and their least.
+     - open: case:T5
+
+2. Cases below the bar
+======================
+
+Three smaller findings of the first review are kept here with their state.
+
+.. list-table:: Smaller findings
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - finding
+     - state
+     - covered by
+   * - The tiler must refuse word counts that leave an address without a word.
+     - rfslices/tiler.py accepts 4, 8, 12 or 16 words and 1 to 32 bits.
+     - tests/test_tiler.py
+   * - The ORFS platform's make_tracks.tcl swaps the Metal2 and Metal3 pitches.
+     - The slices' pins lie on sg13g2_tech.lef's pitches (Metal2 0.48 um, Metal3 0.42 um).
+     - open: brief:routed
+   * - tap_removed must be caught by LU.a of the extra rules.
+     - The tap interval (4 columns) is sized by LU.a and LU.b in doc/template.md.
+     - tests/test_taps.py; open: brief:fault:tap_removed
