@@ -8,11 +8,13 @@ import os
 import re
 import shutil
 import subprocess
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LEDGER = ROOT / "build" / "sim-ledger.tsv"
 LIMITS = ROOT / "signoff" / "rfslices.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 
@@ -117,11 +119,17 @@ def _run_in(work: Path, deck: str, want, timeout: int) -> dict:
         "set num_threads=1\n" + "".join(f"osdi '{kit / 'libs.tech/ngspice/osdi' / o}'\n" for o in OSDI))
     (work / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    t0 = time.monotonic()
     try:
         proc = subprocess.run([exe, "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
                               timeout=timeout, env=env)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{work}: ngspice did not finish within {timeout} s") from exc
+    finally:
+        # one thread a run, so its wall time is its core time
+        LEDGER.parent.mkdir(parents=True, exist_ok=True)
+        with LEDGER.open("a") as ledger:
+            ledger.write(f"{work}\t{time.monotonic() - t0:.2f}\n")
     log = proc.stdout + proc.stderr
     (work / "run.log").write_text(log)
     if proc.returncode != 0:

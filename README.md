@@ -1,47 +1,54 @@
 # hub-regfile-slices
 
 Hardened register-file slices for IHP SG13G2 (1.2 V core, sg13_lv devices): a DICE bit cell,
-a plain reference cell, a read port, a word-line driver, taps, write driver, clock gate,
-predecoder, DICE flip-flop and straps, and a Python generator that tiles them into a 16x8
-one-write one-read macro, with a SET study on extracted netlists. The design is described in
-the project's architecture (revision 2) and its design review; docs/review.md tracks each
-review finding here.
+a plain reference cell, a read port, a word-line driver, taps, a write driver, a clock gate,
+a predecoder, a DICE flip-flop and straps. A Python generator tiles them into a 16x8
+one-write one-read macro, and a SET study runs on their extracted netlists. The review
+findings and where each stands are in doc/design_review.rst.
 
-## Set-up on a fresh machine
+## 1. Set-up on a fresh machine
 
-Two commands, from the project's root:
+Two commands, from the project's root, do all the set-up:
 
-    make test      # the tests (pytest)
+    make test      # the tests (pytest, installed into build/venv on first use)
     make           # builds every view (GDS, LEF, docs) and runs sign-off
 
 `make` ends with `signoff run signoff/rfslices.toml`. Only a last line **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
-signoff/pending, which CI prints; that list holds every unmet figure and every part of the
+signoff/pending, which CI prints. That list holds every unmet figure and every part of the
 brief not built yet, so no release is made while it holds a row.
 
-## Tools the project needs
+## 2. Tools the project needs
 
-- `signoff`, the machine's sign-off command (drc, lvs, pex, lef, original, abutment,
-  models, spec, rebuilt, goals, faults). The project writes no check that signoff makes.
-- Magic 8.3 with the kit's tech files (device generation, via `magic -dnull -noconsole`).
-- KLayout's Python module `klayout.db` (all drawing), Python 3.11, GNU make, pytest.
-- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+The tools below must be on the machine. `make` names the first one missing in one line.
 
-`.ci/run` installs what it uses (pytest into build/venv) and runs both commands.
+| tool | use |
+|---|---|
+| `signoff` | the machine's sign-off command (drc, lvs, pex, lef, original, abutment, models, spec, rebuilt, goals, faults); the project writes no check that it makes |
+| Magic 8.3 with the kit's tech files | device generation, through `magic -dnull -noconsole` |
+| KLayout's Python module `klayout.db` | all drawing |
+| ngspice with the kit's compiled PSP models | benches |
+| Python 3.11 with venv, GNU make, git | the build; pytest is installed by `make test` |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, rules, models |
 
-## Layout of the project
+`.ci/run` installs the Debian packages it uses, checks the tools, clones HEAD into build/ci/
+and runs the two commands there with an empty HOME.
 
-    template.toml         the template's numbers; docs/template.md is written from it
-    rfslices/             Python package: template.py, devices.py (+ magic/devices.tcl),
-                          layout.py, gdsio.py, slices/ (one module a slice), cells.py (the
-                          cell lists), tiler.py, lef.py, kitedges.py, taps.py,
-                          templatedoc.py, see/ (SET-study measurements: spacing.py)
-    cells/CELL/CELL.cdl   hand-written schematics, apart from the layout
-    lef/                  generated LEF abstracts (committed; `make update-views`)
-    signoff/              rfslices.toml, the locked rfslices.limits.toml, pending
-    tests/                pytest
-    docs/                 template.md (generated), review.md
+## 3. Layout of the project
+
+The sources and views are placed as follows.
+
+| path | contents |
+|---|---|
+| template.toml | the template's numbers; doc/template.md is written from it |
+| rfslices/ | the Python package: template, devices (+ magic/devices.tcl), layout helpers, slices/ (one module a slice), cells (the cell lists), tiler, lef, spice (the ngspice runner), see/ (SET-study measurements) |
+| cells/CELL/ | hand-written schematics (CELL.cdl), apart from the layout, and Verilog models |
+| benches/ | plain ngspice decks |
+| lef/ | generated LEF abstracts (committed; `make update-views`) |
+| signoff/ | rfslices.toml, the locked rfslices.limits.toml, pending |
+| tests/ | pytest |
+| doc/ | template.md (generated), design_review.rst, ci-timings.md |
 
 Built files (GDS, extracted netlists, signoff's reports) go to build/ and are never committed.
 After a change to a generator, `make update-views` copies the rebuilt LEF and docs over the
-committed ones; signoff's `rebuilt` check fails while they differ.
+committed ones, because signoff's `rebuilt` check fails while they differ.
