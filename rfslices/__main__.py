@@ -1,10 +1,7 @@
-"""Command line of the generators, called by the Makefile.
-
-    python3 -m rfslices gds CELL      build/gds/CELL.gds
-    python3 -m rfslices lef CELL      build/lef/CELL.lef from build/gds/CELL.gds
-    python3 -m rfslices template-doc  doc/template.md (or --out PATH)
-    python3 -m rfslices cells [slices|arrays]   the cell names, one a line
-"""
+# ----------------------------------------------------------------------------
+# __main__.py          command line of the generators
+# ----------------------------------------------------------------------------
+"""Command line of the generators, called by the Makefile."""
 from __future__ import annotations
 
 import argparse
@@ -19,6 +16,7 @@ LEF = ROOT / "build" / "lef"
 
 
 def build_gds(name: str, tpl) -> Path:
+    """Writes build/gds/NAME.gds of a slice or a test array."""
     out = GDS / f"{name}.gds"
     if name in cells.SLICES:
         return cells.SLICES[name].build(tpl).write(out)
@@ -30,6 +28,7 @@ def build_gds(name: str, tpl) -> Path:
 
 
 def build_lef(name: str) -> Path:
+    """Writes build/lef/NAME.lef from the cell's GDS."""
     gds = GDS / f"{name}.gds"
     src = f"build/gds/{name}.gds"
     if name in cells.SLICES:
@@ -43,6 +42,7 @@ def build_lef(name: str) -> Path:
 
 
 def main(argv=None) -> int:
+    # subcommands
     ap = argparse.ArgumentParser(prog="python3 -m rfslices")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for cmd in ("gds", "lef"):
@@ -53,10 +53,14 @@ def main(argv=None) -> int:
     p = sub.add_parser("cells")
     p.add_argument("kind", nargs="?", choices=("slices", "arrays"))
     args = ap.parse_args(argv)
+
+    # cell list, no template needed
     if args.cmd == "cells":
         chosen = {"slices": list(cells.SLICES), "arrays": list(cells.ARRAYS)}.get(args.kind, cells.names())
         print(" ".join(chosen))
         return 0
+
+    # GDS, LEF or the template page
     tpl = template.load()
     if args.cmd == "gds":
         for name in args.cells:

@@ -1,15 +1,19 @@
+# ----------------------------------------------------------------------------
+# cells.py             the library's cell list
+# ----------------------------------------------------------------------------
 """The library's cells: slices drawn by their generators and the tiled test arrays."""
 from __future__ import annotations
 
 from .slices import dice_bit, plain_bit, tap_edge
 from .template import WORDLINES
 
+# slice generators by cell name
 SLICES = {m.NAME: m for m in (dice_bit, plain_bit, tap_edge)}
 
-# The bit cells' port order of the column lines (their CDL and LEF).
+# column ports, in bit cell order
 COLUMN_PORTS = ("WBLa", "WBLc", "WBLBb", "WBLBd", "RBL", "RBLB")
 
-# Test arrays listed in the sign-off as cells while the macro does not exist.
+# The sign-off lists these test arrays as cells until the macro exists.
 ARRAYS = {
     "rfs_plain_array_2x2": {"bit": "rfs_plain_bit", "rows": 2, "bits": 2},
     "rfs_dice_array_2x2": {"bit": "rfs_dice_bit", "rows": 2, "bits": 2},
@@ -31,4 +35,5 @@ def array_pins(rows: int, bits: int) -> dict:
 
 
 def names() -> list:
+    """Every cell name, slices first."""
     return list(SLICES) + list(ARRAYS)

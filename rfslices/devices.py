@@ -1,14 +1,7 @@
-"""Devices from Magic 8.3's IHP SG13G2 generators, driven in batch from Python.
-
-Transistors (sg13_lv_nmos, sg13_lv_pmos) come from the kit's device generator
-(sg13g2::sg13_lv_nmos_draw and sg13g2::sg13_lv_pmos_draw). Magic's IHP tech has no generator
-cell for the ties, so ptap1 and ntap1 are painted in the same batch with the tie types that
-sg13g2::subconn_draw paints (psd/psc, nsd/nsc). Each device is written as GDS under
-build/devices/, named by its parameters, and reused while the file exists.
-
-Everything fails loudly: a size below the kit's minimum, a value off the 0.005 um grid, a
-missing magic binary or kit, a Magic run that exits non-zero or writes no GDS.
-"""
+# ----------------------------------------------------------------------------
+# devices.py           transistors and ties from Magic, cached as GDS
+# ----------------------------------------------------------------------------
+"""Transistors and ties drawn by Magic 8.3 in batch, one GDS file a parameter set."""
 from __future__ import annotations
 
 import hashlib
@@ -22,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TCL = Path(__file__).resolve().parent / "magic" / "devices.tcl"
 GRID = 0.005
 
-# The kit generator's own limits (sg13g2::sg13_lv_nmos_defaults: wmin 0.15, lmin 0.13).
+# kit generator limits (sg13g2::sg13_lv_nmos_defaults)
 LIMITS = {
     "sg13_lv_nmos": {"wmin": 0.15, "lmin": 0.13},
     "sg13_lv_pmos": {"wmin": 0.15, "lmin": 0.13},
@@ -43,8 +36,12 @@ def _fmt(v: float) -> str:
     return f"{round(v / GRID) * GRID:.3f}"
 
 
+# --- devices ----------------------------------------------------------------
+
 @dataclass(frozen=True)
 class Mos:
+    """One transistor from sg13g2::sg13_lv_nmos_draw or sg13g2::sg13_lv_pmos_draw."""
+
     kind: str
     w: float
     l: float
@@ -74,6 +71,9 @@ class Mos:
 
 @dataclass(frozen=True)
 class Tie:
+    """A ptap1 or ntap1 painted with the tie types of sg13g2::subconn_draw (psd/psc, nsd/nsc)."""
+
+    # Magic's IHP tech has no generator cell for either tie, so both are painted.
     kind: str
     diff: tuple            # (x0, y0, x1, y1) of the diffusion, um
     contacts: tuple        # ((x, y), ...) lower-left corners of 0.16 um contacts, um
@@ -105,7 +105,10 @@ class Tie:
         return f"rfs_tie {self.kind} {self.name} {{{gds}}} {{{diff}}} {{{cons}}}"
 
 
+# --- Magic runs -------------------------------------------------------------
+
 def magic_command(script: Path) -> list[str]:
+    """The Magic batch command for a script; raises DeviceError if Magic or the kit is missing."""
     magic = shutil.which("magic")
     if magic is None:
         raise DeviceError("magic is not on PATH: Magic 8.3 is needed to generate the kit's devices")
@@ -121,6 +124,7 @@ def magic_command(script: Path) -> list[str]:
 def generate(devices, outdir: Path | str | None = None, timeout: int = 300) -> dict:
     """Writes the GDS of each device that is not there yet; returns {device: gds path}."""
     out = Path(outdir) if outdir is not None else ROOT / "build" / "devices"
+    # checks before Magic
     devices = list(dict.fromkeys(devices))
     for d in devices:
         d.check()
@@ -128,16 +132,20 @@ def generate(devices, outdir: Path | str | None = None, timeout: int = 300) -> d
     paths = {d: (out / f"{d.name}.gds").resolve() for d in devices}
     todo = [d for d in devices if not paths[d].is_file()]
     if todo:
-        # One private folder a run, then an atomic rename: parallel builds never read a
-        # half-written device.
+        # Each run writes into a private folder and renames its files into place, so that
+        # parallel builds never read a half-written device.
         work = out / f"run_{os.getpid()}"
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir()
         tmp = {d: (work / f"{d.name}.gds").resolve() for d in todo}
+
+        # request script
         script = work / "request.tcl"
         lines = [f"source {{{TCL}}}"] + [d.tcl(tmp[d]) for d in todo] + ["quit -noprompt"]
         script.write_text("\n".join(lines) + "\n")
         cmd = magic_command(script)
+
+        # Magic run and its results
         log = work / "magic.log"
         try:
             run = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=timeout)

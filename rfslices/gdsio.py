@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# gdsio.py             one cell read from a GDS file
+# ----------------------------------------------------------------------------
 """Reading one cell of a GDS file, failing with the caller's own error on any problem."""
 from __future__ import annotations
 

@@ -1,10 +1,7 @@
-"""Measures the edges of the kit's standard cells (sg13g2_stdcell.gds) with klayout.db.
-
-The kit's cells are read only to measure what a slice must agree with where it abuts them:
-the NWell edges, the pSD edges, the rail ties and their contacts, and how close each cell
-keeps its other Activ and pSD to its sides. Nothing is copied. `python3 -m rfslices.kitedges`
-prints the figures that doc/template.md quotes.
-"""
+# ----------------------------------------------------------------------------
+# kitedges.py          edge figures of the kit's standard cells
+# ----------------------------------------------------------------------------
+"""Measures where the kit's standard cells keep wells, implants and ties near their sides."""
 from __future__ import annotations
 
 import os
@@ -14,15 +11,17 @@ from pathlib import Path
 
 import klayout.db as db
 
+# kit layers (layer, datatype)
 ACTIV, PSD, NWELL, CONT, BOUND = (1, 0), (14, 0), (31, 0), (6, 0), (189, 4)
 DBU = 0.001
 
 
 class KitError(RuntimeError):
-    pass
+    """The kit's cell library cannot be found or holds no cell to measure."""
 
 
 def kit_gds() -> Path:
+    """The kit's sg13g2_stdcell.gds; raises KitError if PDK_ROOT or the file is missing."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise KitError("PDK_ROOT is not set")
@@ -41,10 +40,9 @@ def _region(ly, cell, ld):
 
 def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6,
             side: float = 0.55) -> dict:
-    """Returns per-cell edge figures in um and summaries over all cells with NWell.
-
-    band: how far in from a side an Activ shape counts as 'at the side'; side: how far in
-    from a side the NWell bottom is read (0.24 um overhang + NW.d 0.31 um)."""
+    """Edge figures in um of every kit cell with NWell and a row-high prBoundary, by name."""
+    # Activ within `band` of a side counts as at the side. The NWell bottom is read within
+    # `side` of a side: the 0.24 um overhang plus NW.d 0.31 um.
     ly = db.Layout()
     ly.read(str(gds or kit_gds()))
     h = int(round(height / DBU))
@@ -62,16 +60,21 @@ def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6,
         if bb.height() != h:
             continue
         w = bb.width()
+
+        # layers of the cell
         activ = _region(ly, cell, ACTIV)
         psd = _region(ly, cell, PSD)
         cont = _region(ly, cell, CONT)
-        # Rail ties: Activ under the rails, y within -0.15..0.15 and 3.63..3.93.
+
+        # rail ties and inner diffusion
         vss_tie = activ & db.Region(db.Box(-10**6, -150, 10**6, 150))
         vdd_tie = activ & db.Region(db.Box(-10**6, h - 150, 10**6, h + 150))
         inner = activ - db.Region(db.Box(-10**6, -150, 10**6, 150)) \
                        - db.Region(db.Box(-10**6, h - 150, 10**6, h + 150))
         nplus = inner - psd - nwell     # N+ in the substrate (NMOS diffusion)
         pplus = inner & psd & nwell     # P+ in NWell (PMOS diffusion)
+
+        # side bands
         left = db.Region(db.Box(-10**6, -10**6, b, 10**6))
         right = db.Region(db.Box(w - b, -10**6, 10**6, 10**6))
 
@@ -88,14 +91,18 @@ def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6,
                 return None
             return (sel.bbox().bottom * DBU, sel.bbox().top * DBU)
 
+        # NWell near the sides
         near = db.Region(db.Box(-10**6, -10**6, side_band, 10**6)) + \
             db.Region(db.Box(w - side_band, -10**6, 10**6, 10**6))
         nw_side = nwell & near
         # pSD past a side at the height of the PMOS band, where a neighbour's N+ (a tap's
         # ntap1 body) may stand.
         beyond = (psd - db.Region(db.Box(0, -10**6, w, 10**6))) & db.Region(db.Box(-10**6, 1000, 10**6, h))
+        # VSS rail contacts
         cont_x = sorted({(s.bbox().left) for s in cont.each()
                          if s.bbox().bottom >= -100 and s.bbox().top <= 100})
+
+        # figures of the cell
         cells[cell.name] = {
             "width": w * DBU,
             "nwell_bottom": nwell.bbox().bottom * DBU,
@@ -123,6 +130,7 @@ def measure(gds: Path | None = None, height: float = 3.78, band: float = 0.6,
 
 
 def summary(cells: dict) -> dict:
+    """Counts and extremes of the figures over all measured cells."""
     def values(key):
         return [c[key] for c in cells.values() if c[key] is not None]
 
@@ -154,6 +162,7 @@ def summary(cells: dict) -> dict:
 
 
 def main(argv=None) -> int:
+    """Prints the summary of the kit's cells, one figure a line."""
     cells = measure()
     s = summary(cells)
     for k, v in s.items():

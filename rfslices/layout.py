@@ -1,8 +1,7 @@
-"""Drawing helpers on klayout.db shared by every slice generator.
-
-Coordinates are um; the database unit is 1 nm. Layer names are the kit's (sg13g2.lyp).
-Rules quoted here are the kit's (IHP SG13G2 layout rules, main and extra decks).
-"""
+# ----------------------------------------------------------------------------
+# layout.py            drawing helpers shared by the slices
+# ----------------------------------------------------------------------------
+"""Drawing helpers on klayout.db; coordinates in um, database unit 1 nm."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -14,29 +13,31 @@ from .template import Template
 
 DBU = 0.001
 
+# kit layers (sg13g2.lyp): (layer, datatype)
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "nSD": (7, 0),
-    "NWell": (31, 0),
-    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Via1": (19, 0),
-    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
-    "Via2": (29, 0),
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-    "Via3": (49, 0),
-    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Activ":      (1, 0),    "GatPoly":    (5, 0),    "Cont":        (6, 0),
+    "pSD":        (14, 0),   "nSD":        (7, 0),
+    "NWell":      (31, 0),
+    "Metal1":     (8, 0),    "Metal1.pin": (8, 2),    "Metal1.text": (8, 25),
+    "Via1":       (19, 0),
+    "Metal2":     (10, 0),   "Metal2.pin": (10, 2),   "Metal2.text": (10, 25),
+    "Via2":       (29, 0),
+    "Metal3":     (30, 0),   "Metal3.pin": (30, 2),   "Metal3.text": (30, 25),
+    "Via3":       (49, 0),
+    "Metal4":     (50, 0),   "Metal4.pin": (50, 2),   "Metal4.text": (50, 25),
     "prBoundary": (189, 4),
 }
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 
-# Rule values used to size pads (kit layout rules).
-CONT = 0.16          # Cnt.a
-CONT_POLY_ENC = 0.07  # Cnt.d
-CONT_ACT_ENC = 0.07   # Cnt.c
-M1_CONT_END = 0.05    # M1.c1
-VIA = 0.19           # V1.a, V2.a, V3.a
-VIA_END = 0.05       # V1.c1 / M2.c1 / V2.c1 / M3.c1: endcap enclosure
-VIA_SIDE = 0.01      # V1.c (Metal1); Metal2..4 need 0.005
+# pad sizing rules
+CONT = 0.16             # Cnt.a
+CONT_POLY_ENC = 0.07    # Cnt.d
+CONT_ACT_ENC = 0.07     # Cnt.c
+M1_CONT_END = 0.05      # M1.c1
+VIA = 0.19              # V1.a, V2.a, V3.a
+VIA_END = 0.05          # V1.c1 / M2.c1 / V2.c1 / M3.c1: endcap enclosure
+VIA_SIDE = 0.01         # V1.c (Metal1); Metal2..4 need 0.005
 MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144}
 
 
@@ -57,7 +58,7 @@ class Slice:
         self._layer = {}
         self._device_cache = {}
 
-    # --- layers and shapes -------------------------------------------------------------
+    # --- layers and shapes --------------------------------------------------
     def layer(self, name: str) -> int:
         if name not in self._layer:
             l, d = LAYERS[name]
@@ -95,12 +96,12 @@ class Slice:
         """An inner net named for benches and tools: text only, no pin shape."""
         self.text(metal + ".text", net, x, y)
 
-    # --- contacts and vias -------------------------------------------------------------
+    # --- contacts and vias --------------------------------------------------
     def cont(self, x: float, y: float) -> None:
         h = CONT / 2
         self.box("Cont", x - h, y - h, x + h, y + h)
 
-    # Endcap direction of a via pad on each metal: the metal's preferred direction.
+    # via pad endcaps, preferred direction
     PAD_DIR = {"Metal1": "h", "Metal2": "v", "Metal3": "h", "Metal4": "v"}
 
     def via_pad(self, metal: str, x: float, y: float, direction: str | None = None) -> None:
@@ -112,8 +113,7 @@ class Slice:
 
     def via(self, lower: str, upper: str, x: float, y: float, lower_dir: str | None = None,
             upper_dir: str | None = None) -> None:
-        """A cut between two metals at (x, y) with a pad on each (endcaps along lower_dir /
-        upper_dir, 'h' or 'v'; by default each metal's preferred direction)."""
+        """A cut between two metals at (x, y), pads with endcaps along lower_dir / upper_dir."""
         cut = VIAS[(lower, upper)]
         h = VIA / 2
         self.box(cut, x - h, y - h, x + h, y + h)
@@ -132,7 +132,7 @@ class Slice:
         else:
             self.box("Metal1", x - h, y - e, x + h, y + e)
 
-    # --- devices -------------------------------------------------------------------------
+    # --- devices ------------------------------------------------------------
     def device_cell(self, device) -> db.Cell:
         if device not in self._device_cache:
             path = dev.generate([device])[device]
@@ -140,7 +140,7 @@ class Slice:
             src.read(str(path))
             cell = self.layout.create_cell(device.name)
             cell.copy_tree(src.top_cell())
-            # The generator's terminal labels (D, S, G) would name nets in the slice.
+            # Drop the generator's terminal labels (D, S, G): they would name nets in the slice.
             for li in self.layout.layer_indexes():
                 texts = [s for s in cell.shapes(li).each() if s.is_text()]
                 for s in texts:
@@ -155,7 +155,7 @@ class Slice:
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return Placed(self, device, cell, trans)
 
-    # --- output --------------------------------------------------------------------------
+    # --- output -------------------------------------------------------------
     def boundary(self) -> None:
         self.box("prBoundary", 0, 0, self.width, self.tpl.height)
 
@@ -190,21 +190,17 @@ class Placed:
         return box.transformed(self.trans.to_dtype(DBU))
 
 
-
-# --- diffusion strips ----------------------------------------------------------------------
+# --- diffusion strips -------------------------------------------------------
 CONT_TO_GATE = 0.19   # Cnt.f 0.11 + half a contact: contact centre to gate edge
 
 
 class Strip:
-    """A row of transistors sharing diffusion: contact, gate, contact, gate, ... contact.
-
-    Each transistor comes from the kit's generator (one finger); neighbours are placed so that
-    their facing source/drain contact columns coincide, which merges their diffusion.
-    """
+    """A row of one-finger transistors sharing diffusion: contact, gate, contact, ... contact."""
 
     def __init__(self, sl: Slice, kind: str, w: float, y_bottom: float, x_first: float,
                  lengths):
         self.kind, self.w, self.y0, self.y1 = kind, w, y_bottom, round(y_bottom + w, 3)
+        # Neighbours share their facing contact column, which merges their diffusion.
         self.contacts = [round(x_first, 3)]
         self.gates = []
         for l in lengths:
@@ -225,11 +221,11 @@ class Strip:
 
     @property
     def m1(self):
-        """Metal1 over a contact column, as the generator draws it: y range."""
+        """y range of the generator's Metal1 over a contact column."""
         return (round(self.y0 + 0.07, 3), round(self.y1 - 0.07, 3))
 
 
-# --- the row frame shared by the tapless bit slices ------------------------------------------
+# --- row frame, ties and lines ----------------------------------------------
 def bit_frame(sl: Slice) -> None:
     """NWell, the kit's two pSD bands, the Metal1 rails and their pins, across the slice."""
     tpl, W = sl.tpl, sl.width
@@ -245,11 +241,9 @@ def bit_frame(sl: Slice) -> None:
 
 
 def rail_ties(sl: Slice) -> None:
-    """ptap1 under VSS and ntap1 under VDD across the slice, as the kit's cells tie their rails.
-
-    Activ under both rails over the whole width and one contact a site at x = 0.16 + 0.48 k,
-    the kit's edge arithmetic: abutting contacts of two cells then merge into legal bars.
-    """
+    """ptap1 under VSS and ntap1 under VDD across the slice, as the kit's cells tie their rails."""
+    # One contact a site at x = 0.16 + 0.48 k, as in the kit's cells: the contacts of two
+    # abutting cells then merge into legal bars.
     t = sl.tpl["ties"]
     cols = [round(t["cont_x0_um"] + k * sl.tpl.site, 3) for k in range(int(round(sl.width / sl.tpl.site)))]
     for kind, activ, cont in (("ptap1", "vss_activ_um", "vss_cont_um"),

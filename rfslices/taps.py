@@ -1,21 +1,14 @@
-"""How often the array places rfs_tap_edge: the latch-up arithmetic.
-
-The bit slices are tapless. In a row of the array, taps stand at both ends and after every T
-bit columns. A diffusion anywhere in a group of T columns is at most half the distance
-between the facing edges of the two taps' tie bodies from a tie. The kit's rules bound that
-distance: LU.a (extra rules) 20 um from any P+Activ in NWell to an nSD-NWell tie (ntap1), and
-LU.b (main deck) 20 um from any N+Activ in PWell to a pSD-PWell tie (ptap1). The template
-keeps `spare_um` of margin, so T is the largest group whose worst case is at most
-limit - spare. The worst case assumes a diffusion may lie anywhere in the group, which holds
-for every bit slice of the column pitch.
-"""
+# ----------------------------------------------------------------------------
+# taps.py              tap interval from the latch-up rules
+# ----------------------------------------------------------------------------
+"""How many tapless bit columns may stand between two rfs_tap_edge slices."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 
 class TapError(ValueError):
-    pass
+    """A tap interval cannot be worked out from these figures."""
 
 
 @dataclass(frozen=True)
@@ -32,6 +25,8 @@ def worst_distance(columns: int, bit_width: float, tap_width: float, tie: tuple)
     x0, x1 = tie
     if not 0 <= x0 < x1 <= tap_width:
         raise TapError(f"tie extent {tie} does not lie inside the {tap_width} um tap")
+    # A diffusion may lie anywhere among the columns, which holds for every bit slice of
+    # the column pitch.
     gap = (tap_width - x1) + columns * bit_width + x0
     return round(gap / 2, 4)
 
@@ -54,6 +49,8 @@ def interval(bit_width: float, tap_width: float, tie: tuple, rule_um: float,
 
 def template_interval(tpl) -> dict:
     """LU.a (ntap1) and LU.b (ptap1) intervals for the template's bit slice and tap."""
+    # LU.a (extra rules) bounds P+Activ in NWell to an ntap1, LU.b (main deck) N+Activ in
+    # PWell to a ptap1; the template keeps spare_um of margin below both.
     from .slices import tap_edge
     ext = tap_edge.tie_extents(tpl)
     t = tpl["taps"]

@@ -1,9 +1,7 @@
-"""The template: one source of every number that the slice generators share.
-
-Every generator reads template.toml through load(). A missing key, a value of the wrong
-type, or a length off the manufacturing grid stops the build with a message that names the
-key; nothing falls back to a default.
-"""
+# ----------------------------------------------------------------------------
+# template.py          template.toml, loaded and checked
+# ----------------------------------------------------------------------------
+"""The template: one source of every number that the slice generators share."""
 from __future__ import annotations
 
 import math
@@ -14,53 +12,53 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "template.toml"
 
-# The keys every generator may read: (section, key, kind). kind "len" is a length in um on
-# the manufacturing grid; "range" is a [low, high] pair of such lengths; "int", "str" and
-# "num" are plain values.
+# keys a generator may read
+# kind "len" is a length in um on the manufacturing grid, "range" a [low, high] pair of
+# such lengths; "int", "str" and "num" are plain values.
 SCHEMA = [
-    ("grid", "manufacturing_um", "num"),
-    ("grid", "site_um", "len"),
-    ("row", "height_um", "len"),
-    ("row", "flip", "str"),
-    ("rails", "layer", "str"),
-    ("rails", "vss_um", "range"),
-    ("rails", "vdd_um", "range"),
-    ("nwell", "bottom_um", "len"),
-    ("nwell", "top_um", "len"),
-    ("nwell", "overhang_um", "len"),
-    ("psd", "overhang_um", "len"),
-    ("psd", "pmos_um", "range"),
-    ("psd", "tie_um", "range"),
-    ("ties", "vss_activ_um", "range"),
-    ("ties", "vdd_activ_um", "range"),
-    ("ties", "cont_um", "len"),
-    ("ties", "cont_x0_um", "len"),
-    ("ties", "vss_cont_um", "range"),
-    ("ties", "vdd_cont_um", "range"),
-    ("bit", "width_um", "len"),
-    ("bit", "height_um", "len"),
-    ("bitlines", "layer", "str"),
-    ("bitlines", "pitch_um", "len"),
-    ("bitlines", "width_um", "len"),
-    ("bitlines", "WBLa", "len"),
-    ("bitlines", "WBLBb", "len"),
-    ("bitlines", "RBL", "len"),
-    ("bitlines", "RBLB", "len"),
-    ("bitlines", "WBLc", "len"),
-    ("bitlines", "WBLBd", "len"),
-    ("wordlines", "layer", "str"),
-    ("wordlines", "pitch_um", "len"),
-    ("wordlines", "width_um", "len"),
-    ("wordlines", "WWL", "len"),
-    ("wordlines", "RWL", "len"),
-    ("wordlines", "RWLB", "len"),
-    ("straps", "layer", "str"),
-    ("straps", "width_um", "len"),
-    ("taps", "lu_a_um", "len"),
-    ("taps", "lu_b_um", "len"),
-    ("taps", "spare_um", "len"),
-    ("taps", "interval_columns", "int"),
-    ("taps", "width_um", "len"),
+    ("grid",      "manufacturing_um", "num"),
+    ("grid",      "site_um",          "len"),
+    ("row",       "height_um",        "len"),
+    ("row",       "flip",             "str"),
+    ("rails",     "layer",            "str"),
+    ("rails",     "vss_um",           "range"),
+    ("rails",     "vdd_um",           "range"),
+    ("nwell",     "bottom_um",        "len"),
+    ("nwell",     "top_um",           "len"),
+    ("nwell",     "overhang_um",      "len"),
+    ("psd",       "overhang_um",      "len"),
+    ("psd",       "pmos_um",          "range"),
+    ("psd",       "tie_um",           "range"),
+    ("ties",      "vss_activ_um",     "range"),
+    ("ties",      "vdd_activ_um",     "range"),
+    ("ties",      "cont_um",          "len"),
+    ("ties",      "cont_x0_um",       "len"),
+    ("ties",      "vss_cont_um",      "range"),
+    ("ties",      "vdd_cont_um",      "range"),
+    ("bit",       "width_um",         "len"),
+    ("bit",       "height_um",        "len"),
+    ("bitlines",  "layer",            "str"),
+    ("bitlines",  "pitch_um",         "len"),
+    ("bitlines",  "width_um",         "len"),
+    ("bitlines",  "WBLa",             "len"),
+    ("bitlines",  "WBLBb",            "len"),
+    ("bitlines",  "RBL",              "len"),
+    ("bitlines",  "RBLB",             "len"),
+    ("bitlines",  "WBLc",             "len"),
+    ("bitlines",  "WBLBd",            "len"),
+    ("wordlines", "layer",            "str"),
+    ("wordlines", "pitch_um",         "len"),
+    ("wordlines", "width_um",         "len"),
+    ("wordlines", "WWL",              "len"),
+    ("wordlines", "RWL",              "len"),
+    ("wordlines", "RWLB",             "len"),
+    ("straps",    "layer",            "str"),
+    ("straps",    "width_um",         "len"),
+    ("taps",      "lu_a_um",          "len"),
+    ("taps",      "lu_b_um",          "len"),
+    ("taps",      "spare_um",         "len"),
+    ("taps",      "interval_columns", "int"),
+    ("taps",      "width_um",         "len"),
 ]
 
 BITLINES = ("WBLa", "WBLBb", "RBL", "RBLB", "WBLc", "WBLBd")
@@ -87,7 +85,7 @@ class Template:
     def get(self, section: str, key: str):
         return self.data[section][key]
 
-    # Short names for the numbers every slice uses.
+    # short names
     @property
     def grid(self) -> float:
         return self.data["grid"]["manufacturing_um"]
@@ -112,14 +110,19 @@ class Template:
 
 
 def _check(data: dict, path: Path) -> None:
+    # every key present
     for section, key, kind in SCHEMA:
         if section not in data or not isinstance(data[section], dict):
             raise TemplateError(f"{path.name}: section [{section}] is missing")
         if key not in data[section]:
             raise TemplateError(f"{path.name}: key {section}.{key} is missing")
+
+    # manufacturing grid
     grid = data["grid"]["manufacturing_um"]
     if not isinstance(grid, (int, float)) or isinstance(grid, bool) or grid <= 0:
         raise TemplateError(f"{path.name}: grid.manufacturing_um must be a positive number")
+
+    # types and grid of each key
     for section, key, kind in SCHEMA:
         value = data[section][key]
         where = f"{path.name}: {section}.{key} = {value!r}"
@@ -143,10 +146,14 @@ def _check(data: dict, path: Path) -> None:
             for v in value:
                 if not on_grid(v, grid):
                     raise TemplateError(f"{where}: {v} is off the {grid} um manufacturing grid")
+
+    # whole sites
     site = data["grid"]["site_um"]
     for section, key in (("bit", "width_um"), ("taps", "width_um")):
         if not on_grid(data[section][key], site):
             raise TemplateError(f"{path.name}: {section}.{key} = {data[section][key]} is not a whole number of {site} um sites")
+
+    # bit-line tracks
     width = data["bit"]["width_um"]
     xs = sorted(data["bitlines"][n] for n in BITLINES)
     for name in BITLINES:
@@ -157,6 +164,8 @@ def _check(data: dict, path: Path) -> None:
             raise TemplateError(f"{path.name}: bitlines.{name} = {x} is not on the {data['bitlines']['pitch_um']} um Metal2 pitch")
     if len(set(xs)) != len(xs):
         raise TemplateError(f"{path.name}: two bit lines share a track")
+
+    # word-line tracks
     height = data["row"]["height_um"]
     for name in WORDLINES:
         y = data["wordlines"][name]
@@ -169,6 +178,8 @@ def _check(data: dict, path: Path) -> None:
 
 
 def load(path: str | Path | None = None) -> Template:
+    """Reads and checks template.toml; a missing key or bad value raises TemplateError naming
+    it, and nothing falls back to a default."""
     p = Path(path) if path is not None else DEFAULT
     if not p.is_file():
         raise TemplateError(f"template file {p} does not exist")

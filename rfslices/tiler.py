@@ -1,15 +1,7 @@
-"""The tiler: places slices in rows and columns and wires word and bit lines by abutment.
-
-A register file has 4, 8, 12 or 16 words (two 2-to-4 predecoders decode 16 words at most, and
-a count that leaves an address without a word is refused) and 1 to 32 bits. Columns are bit
-slices with rfs_tap_edge at both ends and every `taps.interval_columns` columns; odd rows are
-mirrored about x (MX) and share rails with the row below.
-
-tile() is the register file's array; tile_test() draws the small test arrays that the
-sign-off lists as cells while the macro does not exist (any number of rows, no decoder).
-The macro's CDL is not written here: it comes from hand-written subcircuits (design review
-R1), so that LVS compares two descriptions.
-"""
+# ----------------------------------------------------------------------------
+# tiler.py             slices placed in rows and columns
+# ----------------------------------------------------------------------------
+"""The tiler: places slices in rows and columns and wires word and bit lines by abutment."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -20,6 +12,7 @@ from .gdsio import read_cell
 from .layout import DBU, LAYERS, um
 from .template import BITLINES, WORDLINES, Template
 
+# Two 2-to-4 predecoders decode 16 words at most, and no address may be left without a word.
 WORD_COUNTS = (4, 8, 12, 16)
 BITS_MAX = 32
 
@@ -69,6 +62,8 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
     top = ly.create_cell(name)
     bit = _load(ly, Path(bit_gds), bit_name)
     tap = _load(ly, Path(tap_gds), "rfs_tap_edge")
+
+    # slice sizes against the template
     H = tpl.height
     pitch = tpl.bit_width
     tap_w = tpl.get("taps", "width_um")
@@ -77,6 +72,8 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
         if abs(b.width() - want) > 1e-6 or abs(b.height() - H) > 1e-6 or b.left != 0 or b.bottom != 0:
             raise TilerError(f"{cell.name} is {b.width():g} x {b.height():g} um at ({b.left:g}, {b.bottom:g}); "
                              f"the template places it as {want:g} x {H:g} um at the origin")
+
+    # column positions
     order = columns(bits, tpl.get("taps", "interval_columns"))
     xs = []
     x = 0.0
@@ -84,6 +81,8 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
         xs.append((col, round(x, 3)))
         x += tap_w if col == "tap" else pitch
     width = round(x, 3)
+
+    # instances, odd rows mirrored about x onto the shared rail
     for r in range(rows):
         flip = r % 2 == 1
         for col, x0 in xs:
@@ -103,14 +102,15 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
         t.size = um(0.1)
         top.shapes(layer(metal + ".text")).insert(t)
 
-    # Word-line pins at the left end of each row, on the first tap's Metal3.
+    # word-line pins on the first tap
     wl = tpl["wordlines"]
     hw = wl["width_um"] / 2
     for r in range(rows):
         for n in WORDLINES:
             y = (r + 1) * H - wl[n] if r % 2 else r * H + wl[n]
             pin("Metal3", f"{n}{r}", db.Box(0, um(y - hw), um(tap_w), um(y + hw)))
-    # Bit-line pins at the bottom edge of each column.
+
+    # bit-line pins at the bottom edge
     bl = tpl["bitlines"]
     hb = bl["width_um"] / 2
     for col, x0 in xs:
@@ -119,7 +119,9 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
         for n in BITLINES:
             x = x0 + bl[n]
             pin("Metal2", f"{n}{col}", db.Box(um(x - hb), 0, um(x + hb), um(0.40)))
-    # Supplies: every rail is labelled; the level above joins the VSS and VDD pieces.
+
+    # rail pins
+    # Every rail is a pin of its own; the level above joins the pieces of each supply.
     vss = tpl.get("rails", "vss_um")
     vdd = tpl.get("rails", "vdd_um")
     for k in range(rows + 1):
@@ -129,6 +131,7 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
         else:
             lo, hi, net = vdd[0] - H, vdd[1] - H, "VDD"
         pin("Metal1", net, db.Box(0, um(y + lo), um(width), um(y + hi)))
+
     top.shapes(layer("prBoundary")).insert(db.Box(0, 0, um(width), um(rows * H)))
     return ly
 
@@ -136,6 +139,8 @@ def _draw(name: str, bit_name: str, bit_gds: Path, tap_gds: Path, rows: int, bit
 def tile(name: str, bit_name: str, bit_gds, tap_gds, words: int, bits: int,
          tpl: Template, out) -> Path:
     """The register file's array of `words` rows and `bits` columns."""
+    # The array's CDL is hand-written rather than derived here, so that LVS compares two
+    # descriptions.
     check_words(words)
     check_bits(bits)
     return _write(_draw(name, bit_name, bit_gds, tap_gds, words, bits, tpl), out)
@@ -143,7 +148,7 @@ def tile(name: str, bit_name: str, bit_gds, tap_gds, words: int, bits: int,
 
 def tile_test(name: str, bit_name: str, bit_gds, tap_gds, rows: int, bits: int,
               tpl: Template, out) -> Path:
-    """A small test array (no decoder): any number of rows from 1 to 16."""
+    """A small test array that the sign-off lists as a cell: 1 to 16 rows, no decoder."""
     if isinstance(rows, bool) or not isinstance(rows, int) or not 1 <= rows <= 16:
         raise TilerError(f"rows = {rows!r}: a test array has 1 to 16 rows")
     check_bits(bits)

@@ -1,4 +1,6 @@
-"""Shared helpers: the project root on sys.path and a small GDS writer on klayout.db."""
+# ----------------------------------------------------------------------------
+# conftest.py          test helpers: root path, GDS writer, extraction
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import sys
@@ -7,11 +9,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+# project root on the path
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-# The kit's GDS layers used by the tests (layer, datatype).
+# kit layers of the tests (layer, datatype)
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
@@ -22,8 +25,7 @@ LAYER = {
 
 
 def write_gds(path: Path, cell: str, boxes=(), labels=()) -> Path:
-    """Writes one flat cell. boxes: (layer name, x0, y0, x1, y1) in um;
-    labels: (layer name, text, x, y) in um. Database unit 1 nm."""
+    """Writes one flat cell (1 nm): boxes (layer, x0, y0, x1, y1), labels (layer, text, x, y), um."""
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(cell)

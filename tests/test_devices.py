@@ -1,4 +1,6 @@
-"""rfslices/devices.py: kit limits, loud failures, and one real Magic generation."""
+# ----------------------------------------------------------------------------
+# test_devices.py      device limits, failures and one Magic run
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -16,7 +18,7 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 
-# --- Mos.check -----------------------------------------------------------------------------
+# --- Mos.check --------------------------------------------------------------
 
 @pytest.mark.parametrize("kind", [NMOS, PMOS])
 def test_width_just_below_minimum_fails(kind):
@@ -77,7 +79,7 @@ def test_name_carries_the_parameters():
     assert Mos(NMOS, 0.5, 0.13).name == "sg13_lv_nmos_w0p500_l0p130_nf1"
 
 
-# --- Tie.check -----------------------------------------------------------------------------
+# --- Tie.check --------------------------------------------------------------
 
 def test_tie_with_contact_inside_passes():
     Tie("ptap1", (0.0, 0.0, 0.30, 0.30), ((0.14, 0.07),)).check()
@@ -113,7 +115,7 @@ def test_tie_unknown_kind_fails():
         Tie("nokit_tap", (0.0, 0.0, 0.30, 0.30), ((0.07, 0.07),)).check()
 
 
-# --- generate(): loud failures ---------------------------------------------------------------
+# --- generate(): loud failures ----------------------------------------------
 
 def test_generate_without_magic_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
@@ -140,7 +142,7 @@ def test_generate_checks_before_magic(tmp_path, monkeypatch):
         generate([Mos(NMOS, 0.145, 0.13)], tmp_path / "devices")
 
 
-# --- generate(): one real Magic run -----------------------------------------------------------
+# --- generate(): one real Magic run -----------------------------------------
 
 @pytest.fixture(scope="module")
 def nmos_gds(tmp_path_factory):
@@ -189,8 +191,9 @@ def test_second_generate_reuses_cached_file(nmos_gds):
 
 
 def test_magic_tap_types_carry_layers_a_row_must_not(tmp_path):
-    # doc/template.md: Magic's `ptap` and `ntap` types write Substrate (40/0) and nBuLay (32/0);
-    # the ties drawn by rfslices/devices.py (psd/psc, nsd/nsc) write neither.
+    # Magic's `ptap` and `ntap` types write Substrate (40/0) and nBuLay (32/0), which a row
+    # must not carry; the ties of rfslices/devices.py (psd/psc, nsd/nsc) write neither.
+    # Magic's tap types
     script = tmp_path / "taps.tcl"
     script.write_text("\n".join([
         "units microns", "load probe -silent",
@@ -209,6 +212,8 @@ def test_magic_tap_types_carry_layers_a_row_must_not(tmp_path):
                 if not ly.top_cell().bbox_per_layer(li).empty()}
 
     assert {(40, 0), (32, 0)} <= layers(tmp_path / "probe.gds")
+
+    # the library's ties
     ties = devices.generate([devices.Tie("ptap1", (0.0, 0.0, 1.0, 1.0), ((0.2, 0.2),)),
                              devices.Tie("ntap1", (0.0, 0.0, 1.0, 1.0), ((0.2, 0.2),))],
                             tmp_path / "dev")

@@ -1,4 +1,6 @@
-"""The template's edges against the kit's cells, measured by rfslices/kitedges.py."""
+# ----------------------------------------------------------------------------
+# test_kitedges.py     template edges against the kit's cells
+# ----------------------------------------------------------------------------
 import pytest
 
 from rfslices import kitedges, template

@@ -1,4 +1,6 @@
-"""rfslices/lef.py: abstracts from tiny GDS cells, and every way a cell cannot be abstracted."""
+# ----------------------------------------------------------------------------
+# test_lef.py          LEF abstracts of small GDS cells
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import random
@@ -7,6 +9,7 @@ import pytest
 
 from rfslices.lef import LefError, abstract, covered, write
 
+# a small cell: pin A and one other Metal1 shape
 CELL = "rfs_lef_t"
 BOUND = ("prBoundary", 0.0, 0.0, 1.44, 3.78)
 PIN_A = [("Metal1", 0.20, 1.00, 0.40, 2.00), ("Metal1.pin", 0.20, 1.00, 0.40, 2.00)]
@@ -32,7 +35,7 @@ def _without_obs(text: str) -> str:
     return "\n".join(l for l in text.splitlines() if l not in drop or l.startswith("  END ")) + "\n"
 
 
-# --- a good cell ---------------------------------------------------------------------------
+# --- a good cell ------------------------------------------------------------
 
 def test_good_cell_writes_lef(gds, tmp_path):
     out = write(_good(gds), CELL, PINS, tmp_path / "lef" / f"{CELL}.lef")
@@ -110,7 +113,7 @@ def test_metal2_pin_is_written_on_metal2(gds, tmp_path):
     assert "OBS" not in text
 
 
-# --- cells that cannot be abstracted --------------------------------------------------------
+# --- cells that cannot be abstracted ----------------------------------------
 
 def test_pin_shape_on_no_metal_fails(gds):
     g = gds("nometal.gds", CELL, [BOUND, ("Metal1.pin", 0.20, 1.00, 0.40, 2.00), EXTRA], LABEL_A)

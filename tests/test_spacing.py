@@ -1,4 +1,6 @@
-"""rfslices/see/spacing.py on synthetic layouts of known spacing, and on rfs_dice_bit."""
+# ----------------------------------------------------------------------------
+# test_spacing.py      pair spacing on known layouts
+# ----------------------------------------------------------------------------
 import math
 
 import klayout.db as db
@@ -8,6 +10,7 @@ from rfslices import template
 from rfslices.see import spacing
 from rfslices.see.spacing import SpacingError, pair_spacing
 
+# layers (layer, datatype)
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
      "Metal2": (10, 0), "M1text": (8, 25), "M2text": (10, 25)}
 
@@ -119,7 +122,7 @@ def test_garbled_pair_argument_fails(tmp_path):
 
 
 def test_dice_bit_against_its_floorplan(tmp_path):
-    # Second method: the same-value partner's p+ drain stands straight above each n+ drain,
+    # By hand: the same-value partner's p+ drain stands straight above each n+ drain,
     # so the spacing is the storage PMOS's bottom less the storage NMOS's top.
     from rfslices.slices import dice_bit
     gds = dice_bit.build(template.load()).write(tmp_path / "rfs_dice_bit.gds")

@@ -19,7 +19,7 @@ C1 y 0 5f
 """
 
 
-# ---------------------------------------------------------------------------- parsing
+# --- parsing ----------------------------------------------------------------
 def test_parse_reads_plain_and_measure_lines():
     text = "a = 1.5\ntpd                 =  3.2e-11 targ=  1.4e-10 trig=  1.1e-10\nnoise line\n"
     assert spice.parse(text) == {"a": 1.5, "tpd": 3.2e-11}
@@ -35,7 +35,7 @@ def test_parse_ignores_a_value_that_is_not_a_number():
         spice.parse("a = failed\n", want=["a"])
 
 
-# ---------------------------------------------------------------------------- corners
+# --- corners ----------------------------------------------------------------
 def test_corners_are_the_locked_three():
     c = spice.corners()
     assert list(c) == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
@@ -54,7 +54,7 @@ def test_corners_garbled_corner_fails(tmp_path):
         spice.corners(p)
 
 
-# ---------------------------------------------------------------------------- runs
+# --- runs -------------------------------------------------------------------
 def _deck(tmp_path, text):
     p = tmp_path / "bench.sp"
     p.write_text(text)

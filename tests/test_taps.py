@@ -1,11 +1,13 @@
-"""The tap interval: LU.a / LU.b arithmetic of rfslices/taps.py against hand figures."""
+# ----------------------------------------------------------------------------
+# test_taps.py         tap interval against hand figures
+# ----------------------------------------------------------------------------
 import pytest
 
 from rfslices import taps, template
 from rfslices.slices import tap_edge
 
 TPL = template.load()
-NTAP = (0.19, 0.77)
+NTAP = (0.19, 0.77)     # ntap1 x extent in the tap
 
 
 def test_worst_distance_by_hand():

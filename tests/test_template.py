@@ -1,4 +1,6 @@
-"""template.toml through rfslices/template.py: every bad key stops the load and is named."""
+# ----------------------------------------------------------------------------
+# test_template.py     template checks, one bad key each
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import json
@@ -53,7 +55,7 @@ def _fails(tmp_path, section, key, value):
     return str(exc.value)
 
 
-# --- the real file -------------------------------------------------------------------------
+# --- the real file ----------------------------------------------------------
 
 def test_real_template_loads():
     tpl = load()
@@ -75,7 +77,7 @@ def test_dumped_copy_of_real_template_loads(tmp_path):
     assert load(p).data == _real()
 
 
-# --- missing keys and sections -----------------------------------------------------------
+# --- missing keys and sections ----------------------------------------------
 
 def test_missing_key_is_named(tmp_path):
     with pytest.raises(TemplateError, match=r"bitlines\.RBL is missing"):
@@ -96,7 +98,7 @@ def test_section_as_plain_value_fails(tmp_path):
         load(p)
 
 
-# --- manufacturing grid --------------------------------------------------------------------
+# --- manufacturing grid -----------------------------------------------------
 
 def test_width_just_past_grid_fails(tmp_path):
     msg = _fails(tmp_path, "bit", "width_um", 0.4825)
@@ -127,7 +129,7 @@ def test_grid_not_positive_fails(tmp_path):
     assert "grid.manufacturing_um" in _fails(tmp_path, "grid", "manufacturing_um", 0)
 
 
-# --- types ---------------------------------------------------------------------------------
+# --- types ------------------------------------------------------------------
 
 def test_layer_not_a_string_fails(tmp_path):
     assert "rails.layer" in _fails(tmp_path, "rails", "layer", 8)
@@ -174,7 +176,7 @@ def test_range_empty_fails(tmp_path):
     assert "ties.vss_cont_um" in _fails(tmp_path, "ties", "vss_cont_um", [0.08, 0.08])
 
 
-# --- sites ---------------------------------------------------------------------------------
+# --- sites ------------------------------------------------------------------
 
 def test_bit_width_one_grid_step_past_site_fails(tmp_path):
     msg = _fails(tmp_path, "bit", "width_um", 8.165)
@@ -190,7 +192,7 @@ def test_tap_width_of_one_site_passes(tmp_path):
     assert load(_copy(tmp_path, "taps", "width_um", 0.48)).get("taps", "width_um") == 0.48
 
 
-# --- bit lines -----------------------------------------------------------------------------
+# --- bit lines --------------------------------------------------------------
 
 def test_bitline_on_right_edge_fails(tmp_path):
     msg = _fails(tmp_path, "bitlines", "RBLB", 8.16)
@@ -219,7 +221,7 @@ def test_bitline_off_pitch_fails(tmp_path):
     assert "bitlines.RBL" in msg and "0.48 um Metal2 pitch" in msg
 
 
-# --- word lines ----------------------------------------------------------------------------
+# --- word lines -------------------------------------------------------------
 
 def test_wordline_off_pitch_fails(tmp_path):
     msg = _fails(tmp_path, "wordlines", "RWL", 1.265)
@@ -239,7 +241,7 @@ def test_two_wordlines_on_one_track_fail(tmp_path):
     assert "two word lines share a track" in _fails(tmp_path, "wordlines", "RWLB", 1.26)
 
 
-# --- the file itself -----------------------------------------------------------------------
+# --- the file itself --------------------------------------------------------
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(TemplateError, match="does not exist"):

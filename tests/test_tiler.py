@@ -1,4 +1,6 @@
-"""rfslices/tiler.py: word and bit counts, column order, and refusals before any file is read."""
+# ----------------------------------------------------------------------------
+# test_tiler.py        tiler counts, column order and refusals
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import klayout.db as db
@@ -10,7 +12,7 @@ from rfslices.tiler import TilerError, check_bits, check_words, columns, tile, t
 TPL = load()
 
 
-# --- check_words / check_bits --------------------------------------------------------------
+# --- check_words / check_bits -----------------------------------------------
 
 @pytest.mark.parametrize("words", [4, 8, 12, 16])
 def test_word_count_accepted(words):
@@ -34,7 +36,7 @@ def test_bit_count_refused(bits):
         check_bits(bits)
 
 
-# --- columns -------------------------------------------------------------------------------
+# --- columns ----------------------------------------------------------------
 
 def test_columns_8_by_4():
     assert columns(8, 4) == ["tap", 0, 1, 2, 3, "tap", 4, 5, 6, 7, "tap"]
@@ -71,7 +73,7 @@ def test_columns_never_two_taps_in_a_row(bits):
     assert order.count("tap") == 2 + (bits - 1) // 4
 
 
-# --- refusals before any file is read ------------------------------------------------------
+# --- refusals before any file is read ---------------------------------------
 
 @pytest.mark.parametrize("words", [2, 6])
 def test_tile_refuses_word_count_before_reading(tmp_path, words):
@@ -99,7 +101,7 @@ def test_tile_test_refuses_rows(tmp_path, rows):
     assert not out.exists()
 
 
-# --- a small test array from tiny cells ----------------------------------------------------
+# --- a small test array from tiny cells -------------------------------------
 
 @pytest.fixture
 def slices(gds):

@@ -1,1 +1,4 @@
-"""The SET study's own measurements: pulse, bisection, LET, depletion depth, pair spacing."""
+# ----------------------------------------------------------------------------
+# __init__.py          measurements after the SET study
+# ----------------------------------------------------------------------------
+"""Measurements of the generated layouts, as the SET study takes them."""

@@ -1,20 +1,7 @@
-"""Sensitive-pair spacing of a bit cell, measured from its GDS (architecture 7.1, Spacing).
-
-For each declared pair of storage nodes, the least edge-to-edge distance in um between the
-source/drain diffusions of the two nodes. A node's diffusion is found by connectivity from
-its label in the top cell: Activ outside GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3
-(the cells route their nodes up to Metal3). Labels are read on the metals' text and pin
-purposes. Prints `pair_<A>_<B>_um = ...` for each pair and `pair_min_um = ...`, the least.
-
-Run as a signoff [[bench]] command:
-    python3 -m rfslices.see.spacing build/gds/rfs_dice_bit.gds rfs_dice_bit \
-        --netlist "$SIGNOFF_NETLIST" --pair X1,X3 --pair X2,X4
-With --netlist, each measured node must also be a net of that netlist (the one signoff
-extracted from the same layout), so that the figure belongs to the circuit signed off.
-It fails (non-zero exit) on a GDS or netlist it cannot read, a missing cell, a pair whose
-label is missing or names two nets, a node with no source/drain diffusion, or a node that
-the netlist does not have.
-"""
+# ----------------------------------------------------------------------------
+# spacing.py           sensitive-pair spacing from the GDS
+# ----------------------------------------------------------------------------
+"""Sensitive-pair spacing of a bit cell, measured from its GDS (architecture 7.1, Spacing)."""
 from __future__ import annotations
 
 import argparse
@@ -27,15 +14,18 @@ import klayout.db as db
 from ..gdsio import read_cell
 
 DBU = 0.001
+
+# connectivity layers
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
 }
+# label purposes: text and pin
 TEXTS = {"Metal1": ((8, 25), (8, 2)), "Metal2": ((10, 25), (10, 2)), "Metal3": ((30, 25), (30, 2))}
 
 
 class SpacingError(RuntimeError):
-    pass
+    """A layout or netlist cannot be measured as asked."""
 
 
 def _layer(ly, ld):
@@ -45,6 +35,7 @@ def _layer(ly, ld):
 
 def node_diffusions(gds, cell: str, nodes) -> dict:
     """{node: Region of its source/drain diffusion (dbu)} found by connectivity."""
+    # source/drain diffusion up to Metal3, where the cells route their nodes
     ly, top = read_cell(gds, cell, SpacingError)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     reg = {n: l2n.make_layer(_layer(ly, ld), n) for n, ld in LAYERS.items()}
@@ -55,10 +46,13 @@ def node_diffusions(gds, cell: str, nodes) -> dict:
         l2n.connect(r)
     for a, b in zip(chain, chain[1:]):
         l2n.connect(a, b)
+
+    # labels
     for metal, lds in TEXTS.items():
         for i, ld in enumerate(lds):
             t = l2n.make_text_layer(_layer(ly, ld), f"{metal}_t{i}")
             l2n.connect(reg[metal], t)
+
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(cell)
     if circuit is None:
@@ -128,6 +122,8 @@ def pair_spacing(gds, cell: str, pairs, netlist=None) -> dict:
     if not pairs:
         raise SpacingError("no pair to measure")
     nodes = sorted({n for p in pairs for n in p})
+    # The nodes must be nets of the netlist that signoff extracted from the same layout, so
+    # that the figure belongs to the circuit signed off.
     if netlist is not None:
         nets = netlist_nets(netlist)
         missing = [n for n in nodes if n.upper() not in nets]
@@ -140,6 +136,7 @@ def pair_spacing(gds, cell: str, pairs, netlist=None) -> dict:
 
 
 def main(argv=None) -> int:
+    """Prints pair_A_B_um for each pair and pair_min_um; exit 1 when it cannot measure, 2 on a bad --pair."""
     ap = argparse.ArgumentParser(prog="python3 -m rfslices.see.spacing", description=__doc__.split("\n")[0])
     ap.add_argument("gds")
     ap.add_argument("cell")

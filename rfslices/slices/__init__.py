@@ -1,7 +1,10 @@
+# ----------------------------------------------------------------------------
+# __init__.py          slice generators and their shared pins
+# ----------------------------------------------------------------------------
 """One module a slice; each has build(tpl) -> Slice and a PINS table for its LEF."""
 
-# The bit cells' pins, in the order of their CDL: rfs_dice_bit and rfs_plain_bit have the same
-# pins on the same tracks (architecture 5.2).
+# bit cell pins, in CDL order
+# rfs_dice_bit and rfs_plain_bit share this table: the same pins on the same tracks.
 BIT_PINS = {
     "WWL": ("INPUT", "SIGNAL"), "RWL": ("INPUT", "SIGNAL"), "RWLB": ("INPUT", "SIGNAL"),
     "WBLa": ("INPUT", "SIGNAL"), "WBLc": ("INPUT", "SIGNAL"),

@@ -1,25 +1,7 @@
-"""rfs_dice_bit: the DICE bit cell (architecture 5.1).
-
-Storage, the SET study's DICE (section 6, Fig. 33): four nodes X1..X4; node Xi has a PMOS from
-VDD gated by X(i-1) and an NMOS to VSS gated by X(i+1), indices mod 4. Write access: NMOS gated
-by WWL, one write line a node (X1-WBLa, X3-WBLc, X2-WBLBb, X4-WBLBd). Two split-gate tri-state
-read drivers: RBL's PMOS from X2 and NMOS from X4, RBLB's PMOS from X1 and NMOS from X3, with
-enables RWLB (PMOS) and RWL (NMOS). Tapless; pins, tracks and height as rfs_plain_bit.
-
-Floorplan, left to right (x in um from the slice's left edge):
-  S_A  NMOS: WBLa | A1 | X1 | N1 | VSS | N2 | X2 | A2 | WBLBb   (N1 gate X2, N2 gate X3)
-       PMOS:           X3 | P3 | VDD | P4 | X4                 (P3 gate X2, P4 gate X3)
-  R    NMOS: RBL | dN(X4) | nr1 | RWL | VSS | RWL | nr2 | dN(X3) | RBLB
-       PMOS: RBL | dP(X2) | pr1 | RWLB | VDD | RWLB | pr2 | dP(X1) | RBLB
-  S_C  NMOS: WBLc | A3 | X3 | N3 | VSS | N4 | X4 | A4 | WBLBd   (N3 gate X4, N4 gate X1)
-       PMOS:           X1 | P1 | VDD | P2 | X2                 (P1 gate X4, P2 gate X1)
-Each storage column's NMOS and PMOS share one gate net, so that the two Metal1 tracks of the
-band carry the strip's cross-coupling (as in rfs_plain_bit). The PMOS over an NMOS gated by
-X(i+1) is then P(i+2): the p+ drain above each node's n+ drain belongs to its same-value
-partner. The storage strips keep their NMOS low and their PMOS high in the row to hold those
-two drains apart (doc/template.md, rfs_dice_bit), and each pair's two n+ drains lie in
-different strips, across the read strip. Metal3 carries X1..X4 across the slice.
-"""
+# ----------------------------------------------------------------------------
+# dice_bit.py          DICE bit cell generator
+# ----------------------------------------------------------------------------
+"""rfs_dice_bit: the DICE bit cell of the SET study, §6 (Fig. 33)."""
 from __future__ import annotations
 
 import math
@@ -32,32 +14,46 @@ NAME = "rfs_dice_bit"
 CLASS = "CORE"
 PINS = BIT_PINS
 NODES = ("X1", "X2", "X3", "X4")
-# Same-value pairs (a stored 1 is X1..X4 = 1, 0, 1, 0).
+
+# same-value pairs (a stored 1 is X1..X4 = 1, 0, 1, 0)
 SENSITIVE_PAIRS = (("X1", "X3"), ("X2", "X4"))
 
+# device sizes (um)
 SIZES = {
-    "storage_n_w": 0.40, "access_l": 0.20, "l": 0.13,
+    "storage_n_w": 0.40,
+    "access_l":    0.20,
+    "l":           0.13,
     "storage_p_w": 0.30,
-    "read_n_w": 0.70, "read_p_w": 0.64,
+    "read_n_w":    0.70,
+    "read_p_w":    0.64,
 }
+
+# strip origins, diffusion edges and band tracks (um)
+# Each storage column's NMOS and PMOS share one gate net, so the p+ drain above a node's n+
+# drain belongs to its same-value partner. The storage NMOS sit low and the PMOS high in the
+# row to hold those two drains apart.
 PLAN = {
-    "sa_x": 0.37, "r_x": 3.08, "sc_x": 5.63,
-    "s_n_bottom": 0.80,     # storage NMOS: the WWL poly bridge runs Gat.b below its gates
-    "s_p_top": 3.30,        # storage PMOS: pSD.i, 0.3 um of pSD above the gate
-    "r_n_bottom": 0.74,     # read NMOS: Cnt.e above the contacts below it
-    "r_p_bottom": 2.38,     # read PMOS
-    "lower_y": 1.66,        # band track reached from the NMOS side (contact centre)
-    "upper_y": 2.16,        # band track reached from the PMOS side
-    "bottom_y": 0.505,      # contacts below the NMOS (VSS rail + M1.b + half a pad)
-    "top_y": 3.275,         # contacts above the read PMOS (VDD rail - M1.b - half a pad)
-    "bridge_y": (0.31, 0.44),   # the WWL poly bridge under each storage strip
+    "sa_x":       0.37,
+    "r_x":        3.08,
+    "sc_x":       5.63,
+    "s_n_bottom": 0.80,           # storage NMOS: the WWL poly bridge runs Gat.b below its gates
+    "s_p_top":    3.30,           # storage PMOS: pSD.i, 0.3 um of pSD above the gate
+    "r_n_bottom": 0.74,           # read NMOS: Cnt.e above the contacts below it
+    "r_p_bottom": 2.38,           # read PMOS
+    "lower_y":    1.66,           # band track reached from the NMOS side (contact centre)
+    "upper_y":    2.16,           # band track reached from the PMOS side
+    "bottom_y":   0.505,          # contacts below the NMOS (VSS rail + M1.b + half a pad)
+    "top_y":      3.275,          # contacts above the read PMOS (VDD rail - M1.b - half a pad)
+    "bridge_y":   (0.31, 0.44),   # the WWL poly bridge under each storage strip
 }
-# Metal3 tracks of the four nodes (um from the row's bottom), between the word lines.
+
+# Metal3 node tracks, between the word lines
 NODE_TRACKS = {"X4": 0.84, "X2": 1.68, "X3": 2.10, "X1": 2.94}
-PAD_H = 0.21
+
+PAD_H = 0.21                      # Metal1 pad height
 GRID = 0.005
-EDGE_M2 = 0.21               # inner Metal2 kept M2.b from the top and bottom edges
-WBL_CLEAR = 0.31             # a Metal2 pad's edge from a bit line's centre: 0.1 + M2.b
+EDGE_M2 = 0.21                    # inner Metal2 kept M2.b from the top and bottom edges
+WBL_CLEAR = 0.31                  # a Metal2 pad's edge from a bit line's centre: 0.1 + M2.b
 
 
 def _snap_down(v: float) -> float:
@@ -106,7 +102,7 @@ def build(tpl: Template) -> Slice:
     bl, wl = tpl["bitlines"], tpl["wordlines"]
     ext = 0.18                                         # Gat.c: generator's end cap
 
-    # --- transistors -------------------------------------------------------------------
+    # --- transistors --------------------------------------------------------
     sn_b = p["s_n_bottom"]
     sp_b = round(p["s_p_top"] - s["storage_p_w"], 3)
     sa_n = Strip(sl, "sg13_lv_nmos", s["storage_n_w"], sn_b, p["sa_x"], [la, l, l, la])
@@ -115,13 +111,16 @@ def build(tpl: Template) -> Slice:
     sc_p = Strip(sl, "sg13_lv_pmos", s["storage_p_w"], sp_b, sc_n.contacts[1], [l, l])
     r_n = Strip(sl, "sg13_lv_nmos", s["read_n_w"], p["r_n_bottom"], p["r_x"], [l, l, l, l])
     r_p = Strip(sl, "sg13_lv_pmos", s["read_p_w"], p["r_p_bottom"], p["r_x"], [l, l, l, l])
+    # storage PMOS over the inner NMOS columns
     for n, pm in ((sa_n, sa_p), (sc_n, sc_p)):
         assert pm.contacts == n.contacts[1:4] and pm.gates == n.gates[1:3]
 
-    # --- wells, implants, rails ------------------------------------------------------------
+    # --- wells, implants, rails ---------------------------------------------
     bit_frame(sl)
     vss = tpl.get("rails", "vss_um")
     vdd = tpl.get("rails", "vdd_um")
+
+    # source straps to the rails
     for nst, pst in ((sa_n, sa_p), (sc_n, sc_p), (r_n, r_p)):
         x = nst.contacts[2]
         sl.box("Metal1", x - 0.13, vss[1] - 0.01, x + 0.13, nst.m1[0] + 0.01)
@@ -130,7 +129,8 @@ def build(tpl: Template) -> Slice:
     def wire(y, x0, x1):
         sl.box("Metal1", x0, y - PAD_H / 2, x1, y + PAD_H / 2)
 
-    # --- storage strips ---------------------------------------------------------------------
+    # --- storage strips -----------------------------------------------------
+    # Each pair's two n+ drains lie in different strips, across the read strip.
     # nets[strip] = (left drain NMOS, left drain PMOS, gate 1, gate 2, right NMOS, right PMOS)
     strips = {
         "A": (sa_n, sa_p, ("X1", "X3", "X2", "X3", "X2", "X4")),
@@ -140,50 +140,59 @@ def build(tpl: Template) -> Slice:
         c_wl, c_l, c_s, c_r, c_wr = nst.contacts
         g_al, g_1, g_2, g_ar = nst.gates
         n_left, p_left, net_g1, net_g2, n_right, p_right = nets
-        # Shared poly of each storage column; gate 1 contacted on the lower track, gate 2 on
-        # the upper one.
+
+        # shared column poly, gate contacts
         for g in (g_1, g_2):
             sl.box("GatPoly", g - l / 2, nst.y1 + ext - 0.01, g + l / 2, pst.y0 - ext + 0.01)
         sl.poly_contact(g_1, y_lo)
         sl.poly_contact(g_2, y_up)
-        # Gate 1's net is the right NMOS drain: it rises to the lower track (a 0.16 um riser,
-        # clear of the bit line's tab) and the lower wire runs to gate 1.
+
+        # gate 1 net: right NMOS drain
+        # The drain's riser to the lower track is 0.16 um wide, to clear the bit line's tab.
         wire(y_lo, g_1 - 0.145, c_r + 0.08)
         sl.box("Metal1", c_r - 0.08, nst.m1[1] - 0.01, c_r + 0.08, y_lo)
-        # Gate 2's net is the left PMOS drain: it drops to the upper track.
+
+        # gate 2 net: left PMOS drain
         wire(y_up, c_l - 0.13, g_2 + 0.145)
         sl.box("Metal1", c_l - 0.13, y_up, c_l + 0.13, pst.m1[0] + 0.01)
-        # Out of the strip: gate 1's and gate 2's nets by Metal2 at the middle column, the
-        # left NMOS drain and the right PMOS drain by Metal2 on their own columns.
-        # Pads with side endcaps keep the two stubs of the middle column M2.b apart.
+
+        # gate nets up to Metal3 at the middle column
+        # Side endcaps on the pads keep the middle column's two stubs M2.b apart.
         _stack(sl, c_s, y_lo, NODE_TRACKS[net_g1], grow="down", m2_dir="h")
         _stack(sl, c_s, y_up, NODE_TRACKS[net_g2], grow="up", m2_dir="h")
+
+        # left NMOS drain up to Metal3
         y_nd = round(nst.y0 + 0.21, 3)
         sl.via("Metal1", "Metal2", c_l, y_nd, lower_dir="h")
         sl.box("Metal1", c_l - 0.26, nst.m1[0], c_l + 0.20, nst.m1[1])   # M1.d, M1.b to both sides
         sl.via("Metal2", "Metal3", c_l, NODE_TRACKS[n_left])
         _m2(sl, c_l, y_nd - 0.145, NODE_TRACKS[n_left] + 0.145)
+
+        # right PMOS drain up to Metal3
         y_pd = round(pst.y1 - 0.15, 3)
         sl.via("Metal1", "Metal2", c_r, y_pd, lower_dir="h")
         sl.box("Metal1", c_r - 0.145, y_pd, c_r + 0.145, y_pd + 0.23)     # M1.d
         sl.via("Metal2", "Metal3", c_r, NODE_TRACKS[p_right])
         _m2(sl, c_r, NODE_TRACKS[p_right] - 0.145, y_pd + 0.145)
+
+        # node labels
         sl.node_label("Metal1", n_left, c_l, y_nd)
         sl.node_label("Metal1", net_g1, g_1, y_lo)
-        # Access gates: joined by a poly bridge under the strip and contacted once; Metal2
-        # takes WWL down to its Metal3 track, kept M2.b from the row's bottom edge, where a
-        # neighbour's bit line may end.
+
+        # WWL poly bridge, one contact
+        # The Metal2 to WWL stays M2.b above the row's bottom edge, where a neighbour's bit
+        # line may end.
         b0, b1 = p["bridge_y"]
         for g in (g_al, g_ar):
             sl.box("GatPoly", g - la / 2, b0, g + la / 2, nst.y0 - ext + 0.01)
         sl.box("GatPoly", g_al - la / 2, b0, g_ar + la / 2, b1)
         if key == "A":
-            # At A1, with a flat Metal2 pad between WBLa and the middle column's stub.
+            # at A1, flat Metal2 pad beside WBLa
             g_w, x_w = g_al, round(c_l + 0.01, 3)
             sl.box("Metal2", WBL_CLEAR + tpl.bitline_x("WBLa"), EDGE_M2, round(c_s + 0.05, 3),
                    round(y_b + 0.10, 3))
         else:
-            # At A4, with a Metal2 stub on the right drain column, free below that column's hop.
+            # at A4, Metal2 stub below the drain's hop
             g_w, x_w = g_ar, c_r
             _m2(sl, x_w, EDGE_M2, y_b + 0.10, grow="up")
         sl.poly_contact(g_w, y_b)
@@ -192,10 +201,11 @@ def build(tpl: Template) -> Slice:
         sl.via("Metal1", "Metal2", x_w, y_b, upper_dir=m2d)
         sl.via("Metal2", "Metal3", x_w, wl["WWL"], lower_dir=m2d)
 
-    # --- read strip ----------------------------------------------------------------------------
+    # --- read strip ---------------------------------------------------------
     c_rbl, c_nr1, c_rv, c_nr2, c_rblb = r_n.contacts
     g_d1, g_e1, g_e2, g_d2 = r_n.gates
-    # Data gates, split: NMOS contacted below, PMOS above.
+
+    # split data gates, NMOS below, PMOS above
     for g, n_net, p_net in ((g_d1, "X4", "X2"), (g_d2, "X3", "X1")):
         sl.box("GatPoly", g - l / 2, y_b, g + l / 2, r_n.y0 - ext + 0.01)
         sl.poly_contact(g, y_b)
@@ -205,7 +215,8 @@ def build(tpl: Template) -> Slice:
         _pad(sl, g, y_t)
         _stack(sl, g, y_b, NODE_TRACKS[n_net], grow="up")
         _stack(sl, g, y_t, NODE_TRACKS[p_net], grow="down")
-    # Enables: RWL on the lower track, RWLB on the upper one, each pair joined.
+
+    # enables: RWL lower, RWLB upper
     for g in (g_e1, g_e2):
         sl.box("GatPoly", g - l / 2, r_n.y1 + ext - 0.01, g + l / 2, y_lo)
         sl.poly_contact(g, y_lo)
@@ -217,15 +228,16 @@ def build(tpl: Template) -> Slice:
     _stack(sl, x_rwl, y_lo, wl["RWL"])
     x_rwlb = round(g_e1 - 0.005, 3)
     _stack(sl, x_rwlb, y_up, wl["RWLB"])
-    # RBL and RBLB: Metal1 straps from NMOS to PMOS through the band, a tab on the upper
-    # track to the bit line's Metal2.
+
+    # RBL and RBLB straps, upper-track tabs
     for c, name in ((c_rbl, "RBL"), (c_rblb, "RBLB")):
         sl.box("Metal1", c - 0.13, r_n.m1[1] - 0.01, c + 0.13, r_p.m1[0] + 0.01)
         x = bl[name]
         wire(y_up, min(c - 0.13, x - 0.145), max(c + 0.13, x + 0.145))
         sl.via("Metal1", "Metal2", x, y_up)
 
-    # --- write lines: a tab on the lower track from each end column to its track ------------
+    # --- write lines --------------------------------------------------------
+    # lower-track tab from each end column
     for c, name, nst in ((sa_n.contacts[0], "WBLa", sa_n), (sa_n.contacts[4], "WBLBb", sa_n),
                          (sc_n.contacts[0], "WBLc", sc_n), (sc_n.contacts[4], "WBLBd", sc_n)):
         x = bl[name]
@@ -233,10 +245,12 @@ def build(tpl: Template) -> Slice:
         wire(y_lo, min(c - 0.13, x - 0.145), max(c + 0.13, x + 0.145))
         sl.via("Metal1", "Metal2", x, y_lo)
 
-    # --- bit lines, word lines, node lines ------------------------------------------------
+    # --- bit lines, word lines, node lines ----------------------------------
     for name in BITLINES:
         bit_line(sl, name)
     word_lines(sl)
+
+    # Metal3 node lines
     line_ends = {
         "X1": (sa_n.contacts[1], g_d2, sc_n.contacts[2]),
         "X2": (sa_n.contacts[2], g_d1, sc_n.contacts[3]),

@@ -1,21 +1,7 @@
-"""rfs_plain_bit: the plain reference bit cell (architecture 5.2).
-
-Q/QB cross-coupled inverters, NMOS write access Q-WBLa and QB-WBLBb gated by WWL, and two
-tri-state read drivers (RBL's from QB on both gates, RBLB's from Q), gated by RWL/RWLB.
-WBLc and WBLBd pass through on their tracks. Tapless; same pins, tracks and height as
-rfs_dice_bit.
-
-Floorplan, left to right (x in um from the slice's left edge):
-  S_A  storage strip  NMOS: WBLa | A1 | Q | N1 | VSS | N2 | QB | A2 | WBLBb
-                      PMOS:           Q | P1 | VDD | P2 | QB
-  R    read strip     NMOS: RBL | dQB | nr1 | RWL | VSS | RWL | nr2 | dQ | RBLB
-                      PMOS: RBL | dQB | pr1 | RWLB | VDD | RWLB | pr2 | dQ | RBLB
-  slot C  empty: rfs_dice_bit puts its second storage strip here; WBLc and WBLBd pass over.
-Every track is the template's. Gate contacts sit in the band between NMOS and PMOS on two
-Metal1 tracks (lower: gates reached from the NMOS side; upper: from the PMOS side), except
-the access gates, contacted below their diffusion. Metal2 carries the bit lines and short
-hops; Metal3 the word lines and Q's hop over the read strip.
-"""
+# ----------------------------------------------------------------------------
+# plain_bit.py         plain reference bit cell generator
+# ----------------------------------------------------------------------------
+"""rfs_plain_bit: the plain reference bit cell, on the pins and tracks of rfs_dice_bit."""
 from __future__ import annotations
 
 from ..layout import Slice, Strip, bit_frame, bit_line, word_lines
@@ -26,21 +12,28 @@ NAME = "rfs_plain_bit"
 CLASS = "CORE"
 PINS = BIT_PINS
 
-# Device sizes (um). The access devices are longer than the pull-downs so that a word line
-# raised with both write lines high leaves the word in place (architecture 5.1).
+# device sizes (um)
+# The access devices are longer than the pull-downs, so that a word line raised with both
+# write lines high leaves the word in place.
 SIZES = {
-    "storage_n_w": 0.50, "access_l": 0.20, "l": 0.13,
+    "storage_n_w": 0.50,
+    "access_l":    0.20,
+    "l":           0.13,
     "storage_p_w": 0.30,
-    "read_n_w": 0.70, "read_p_w": 0.64,
+    "read_n_w":    0.70,
+    "read_p_w":    0.64,
 }
-# Floorplan: first contact column of each strip, and the diffusion edges (um).
+
+# strip origins and diffusion edges (um)
 PLAN = {
-    "sa_x": 0.37, "r_x": 3.08,
-    "n_top": 1.44,          # NW.d: 0.31 below the NWell edge at 1.75
+    "sa_x":     0.37,
+    "r_x":      3.08,
+    "n_top":    1.44,       # NW.d: 0.31 below the NWell edge at 1.75
     "p_bottom": 2.36,       # two gate-contact tracks between n_top and p_bottom
 }
-# The two Metal1 tracks of the band, as offsets from the diffusion edges (Cnt.e 0.14 from
-# Activ to a poly contact, Cont 0.16).
+
+# band tracks between NMOS and PMOS
+# Offsets from the diffusion edges: Cnt.e 0.14 from Activ to a poly contact, half a contact.
 LOWER_OFS = 0.14 + 0.08     # contact centre above n_top
 UPPER_OFS = 0.14 + 0.08     # contact centre below p_bottom
 PAD_H = 0.21                # Metal1 pad height that holds a Via1 with side enclosure
@@ -62,7 +55,7 @@ def build(tpl: Template) -> Slice:
     bl = tpl["bitlines"]
     wl = tpl["wordlines"]
 
-    # --- transistors -------------------------------------------------------------------
+    # --- transistors --------------------------------------------------------
     sa_n = Strip(sl, "sg13_lv_nmos", s["storage_n_w"], round(n_top - s["storage_n_w"], 3),
                  PLAN["sa_x"], [la, l, l, la])
     c_wbla, c_q, c_vss, c_qb, c_wblbb = sa_n.contacts
@@ -75,7 +68,7 @@ def build(tpl: Template) -> Slice:
     c_rbl, c_nr1, c_rvss, c_nr2, c_rblb = r_n.contacts
     g_dqb, g_rwl1, g_rwl2, g_dq = r_n.gates
 
-    # --- wells, implants, rails --------------------------------------------------------------
+    # --- wells, implants, rails ---------------------------------------------
     bit_frame(sl)
     vss = tpl.get("rails", "vss_um")
     vdd = tpl.get("rails", "vdd_um")
@@ -84,11 +77,10 @@ def build(tpl: Template) -> Slice:
     for x, strip in ((c_vss, sa_p), (c_rvss, r_p)):
         sl.box("Metal1", x - 0.13, strip.m1[1] - 0.01, x + 0.13, vdd[0] + 0.01)
 
-    # --- gates: poly joins and contacts ----------------------------------------------------
+    # --- gates: poly joins and contacts -------------------------------------
     half = {la: la / 2, l: l / 2}
     ext = 0.18                              # Gat.c: the generator's end cap
-    # Shared gates (NMOS and PMOS of one column): N1/P1 and dQB from below (lower track),
-    # N2/P2 and dQ from above (upper track).
+    # shared column gates, lower and upper track
     for g in (g_n1, g_n2, g_dqb, g_dq):
         sl.box("GatPoly", g - l / 2, n_top + ext - 0.01, g + l / 2, p_bot - ext + 0.01)
     for g in (g_n1, g_dqb, g_rwl1, g_rwl2):
@@ -97,7 +89,7 @@ def build(tpl: Template) -> Slice:
     for g in (g_n2, g_dq, g_rwl1, g_rwl2):
         sl.box("GatPoly", g - l / 2, y_up, g + l / 2, p_bot - ext + 0.01)
         sl.poly_contact(g, y_up)
-    # Access gates, contacted below their diffusion.
+    # access gates, contacted below
     yb = BOTTOM_PAD_Y
     for g in (g_a1, g_a2):
         sl.box("GatPoly", g - la / 2, yb, g + la / 2, sa_n.y0 - ext + 0.01)
@@ -109,9 +101,8 @@ def build(tpl: Template) -> Slice:
     def upper_wire(x0, x1):
         sl.box("Metal1", x0, y_up - PAD_H / 2, x1, y_up + PAD_H / 2)
 
-    # --- storage nodes ---------------------------------------------------------------------
-    # QB: N1/P1 gate, NMOS QB (rises to the lower track), dQB gate; PMOS QB hops down on
-    # Metal2 to the lower track.
+    # --- storage nodes ------------------------------------------------------
+    # node QB, lower track
     lower_wire(g_n1 - 0.145, g_dqb + 0.145)
     sl.box("Metal1", c_qb - 0.13, sa_n.m1[1] - 0.01, c_qb + 0.13, y_lo)
     y_qbp = round(sa_p.y0 + 0.20, 3)
@@ -120,14 +111,15 @@ def build(tpl: Template) -> Slice:
     sl.via("Metal1", "Metal2", c_qb, y_lo)
     sl.vwire("Metal2", c_qb, y_lo - 0.145, y_qbp + 0.145, 0.20)
     sl.node_label("Metal1", "QB", g_n1, y_lo)
-    # Q: PMOS Q drops to the upper track, NMOS Q hops up on Metal2; the upper wire reaches
-    # N2/P2, then Metal3 carries Q over the read strip to dQ.
+    # node Q, upper track
     q_stub_a = c_vss                # the middle column: Metal2 free between the two hops
     upper_wire(c_q - 0.13, g_n2 + 0.145)
     sl.box("Metal1", c_q - 0.13, y_up, c_q + 0.13, sa_p.m1[0] + 0.01)
     sl.via("Metal1", "Metal2", c_q, sa_n.mid)
     sl.via("Metal1", "Metal2", c_q, y_up)
     sl.vwire("Metal2", c_q, sa_n.mid - 0.145, y_up + 0.145, 0.20)
+
+    # Metal3 hop of Q over the read strip to dQ
     q_m3 = round(4 * wl["pitch_um"], 3)
     for x in (q_stub_a, g_dq):
         sl.via("Metal1", "Metal2", x, y_up)
@@ -137,9 +129,10 @@ def build(tpl: Template) -> Slice:
     sl.hwire("Metal3", q_stub_a - 0.145, g_dq + 0.145, q_m3, 0.20)
     sl.node_label("Metal1", "Q", c_q, y_up)
 
-    # --- word lines ---------------------------------------------------------------------------
+    # --- word lines ---------------------------------------------------------
     word_lines(sl)
-    # WWL: each access gate's bottom pad runs to a free Metal2 track, up to Metal3.
+
+    # WWL from the access gates
     for g, x in ((g_a1, c_q + 0.01), (g_a2, round(c_qb - 0.05, 3))):
         sl.box("Metal1", min(g, x) - 0.145, yb - PAD_H / 2, max(g, x) + 0.145, yb + PAD_H / 2)
         sl.via("Metal1", "Metal2", x, yb)
@@ -147,14 +140,17 @@ def build(tpl: Template) -> Slice:
         # A short stub, widened for M2.d, from EDGE up to M2.b below the Q/QB hops.
         top = round(sa_n.mid - 0.145 - 0.21, 3)
         sl.box("Metal2", x - WWL_STUB_W / 2, EDGE, x + WWL_STUB_W / 2, top)
-    # RWL: both NMOS enable gates on the lower track, a stub down to RWL's Metal3 track.
+
+    # RWL from the NMOS enables
+    # Both enable stubs are at least 0.72 um long, for M2.d at 0.20 um wide.
     lower_wire(g_rwl1 - 0.145, g_rwl2 + 0.145)
     x_rwl = round(g_rwl2 - 0.035, 3)
     sl.via("Metal1", "Metal2", x_rwl, y_lo)
     sl.via("Metal2", "Metal3", x_rwl, wl["RWL"])
     lo, hi = sorted((y_lo, wl["RWL"]))
     sl.vwire("Metal2", x_rwl, lo - 0.145, max(hi + 0.145, lo - 0.145 + 0.72), 0.20)
-    # RWLB: both PMOS enable gates on the upper track, a stub up to RWLB's Metal3 track.
+
+    # RWLB from the PMOS enables
     upper_wire(g_rwl1 - 0.15, g_rwl2 + 0.145)
     x_rwlb = round(g_rwl1 - 0.005, 3)
     sl.via("Metal1", "Metal2", x_rwlb, y_up)
@@ -162,7 +158,7 @@ def build(tpl: Template) -> Slice:
     lo, hi = sorted((y_up, wl["RWLB"]))
     sl.vwire("Metal2", x_rwlb, min(lo - 0.145, hi + 0.145 - 0.72), hi + 0.145, 0.20)
 
-    # --- bit lines ----------------------------------------------------------------------------
+    # --- bit lines ----------------------------------------------------------
     def bitline(name, taps):
         """A bit line on its track, with a via on each contact column it serves; a column
         off the track is reached by a pad that overlaps the track."""
@@ -175,9 +171,11 @@ def build(tpl: Template) -> Slice:
 
     bitline("WBLa", [(c_wbla, sa_n.mid, True)])
     bitline("WBLBb", [(c_wblbb, sa_n.mid, True)])
+    # WBLc and WBLBd pass over the empty slot of rfs_dice_bit's second storage strip.
     bitline("WBLc", [])
     bitline("WBLBd", [])
     bitline("RBLB", [(c_rblb, r_n.mid, True), (c_rblb, r_p.mid, True)])
+
     # RBL runs beside its column over the whole read strip, clear of WBLBb's pad.
     x = bl["RBL"]
     sl.box("Metal2", x - 0.1, 0, x + 0.1, 0.88)

@@ -1,10 +1,7 @@
-"""rfs_tap_edge: the array's tap slice (architecture 5.9).
-
-ntap1 under VDD and ptap1 under VSS, each over the full height the row leaves them, NWell and
-pSD finished so that the slice can end an array, and the three word lines passed through on
-Metal3. The rail ties copy the kit's edge arithmetic (Activ under both rails across the
-whole width, one contact a site at x = 0.16 + 0.48 k), so that the slice abuts kit cells.
-"""
+# ----------------------------------------------------------------------------
+# tap_edge.py          tap slice generator
+# ----------------------------------------------------------------------------
+"""rfs_tap_edge: the array's tap slice, with wells finished so that it can end an array."""
 from __future__ import annotations
 
 from ..devices import Tie
@@ -16,15 +13,15 @@ CLASS = "CORE WELLTAP"
 PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
         "WWL": ("INPUT", "SIGNAL"), "RWL": ("INPUT", "SIGNAL"), "RWLB": ("INPUT", "SIGNAL")}
 
-# Kit rules that place the tie bodies (IHP SG13G2 layout rules).
+# tie body rules
 NW_E = 0.24     # NW.e: NWell enclosure of an NWell tie
 NW_F = 0.24     # NW.f: NWell space to a substrate tie
 PSD_B = 0.31    # pSD.b: pSD space
 PSD_C1 = 0.03   # pSD.c1: pSD enclosure of P+Activ in PWell
 PSD_D1 = 0.03   # pSD.d1: pSD space to N+Activ in NWell
 CNT_C = 0.07    # Cnt.c: Activ enclosure of Cont
-# Measured by rfslices/kitedges.py on sg13g2_stdcell.gds (psd_reach_max, a test keeps the
-# two equal): the farthest a kit cell's pSD reaches past its side at the PMOS band's height.
+# The farthest a kit cell's pSD reaches past its side at the PMOS band's height, as
+# rfslices/kitedges.py measures it (psd_reach_max); a test keeps the two equal.
 KIT_PSD_REACH = 0.16
 CNT_B = 0.18    # Cnt.b: Cont space
 M1_C1 = 0.05    # M1.c1: Metal1 endcap enclosure of Cont
@@ -54,8 +51,9 @@ def build(tpl: Template) -> Slice:
     sl = Slice(NAME, w, tpl)
     t = tpl["ties"]
 
-    # pSD: the kit's band over the VSS tie, and over the ptap1 body a block kept pSD.b/2 in
-    # from each side (two tap slices may abut) and pSD.b below the neighbours' PMOS band.
+    # pSD over the VSS tie and ptap1
+    # The body's block stays pSD.b/2 in from each side, because two taps may abut, and pSD.b
+    # below the neighbours' PMOS band.
     psd_ov = tpl.get("psd", "overhang_um")
     tie_lo, tie_hi = tpl.get("psd", "tie_um")
     pmos_lo = tpl.get("psd", "pmos_um")[0]
@@ -64,8 +62,7 @@ def build(tpl: Template) -> Slice:
     sl.box("pSD", -psd_ov, tie_lo, w + psd_ov, tie_hi)
     sl.box("pSD", body_psd_in, tie_lo, w - body_psd_in, body_psd_top)
 
-    # ptap1: rail tie across the width (the kit's), body inside its pSD block (pSD.c1) and
-    # NW.f below the NWell, one column of contacts at the middle.
+    # ptap1 body, contacts at the middle
     nw_lo = tpl.get("nwell", "bottom_um")
     vss_a = t["vss_activ_um"]
     mid = round(w / 2 - 0.08, 3)
@@ -75,21 +72,23 @@ def build(tpl: Template) -> Slice:
                _contacts([mid], t["vss_cont_um"][1] + CNT_B, body_top - CNT_C))
     sl.place(body, 0, 0)
 
-    # ntap1: rail tie across the width (the kit's), body kept pSD.d1 from the widest kit pSD
-    # band that can reach into this slice, and NW.e inside the NWell.
+    # ntap1 body
+    # The body stays pSD.d1 from the widest kit pSD that can reach into the slice.
     vdd_a = t["vdd_activ_um"]
     nx0 = tie_extents(tpl)["ntap1"][0]
     nbody_lo = round(nw_lo + NW_E, 3)
     nbody = Tie("ntap1", (nx0, nbody_lo, round(w - nx0, 3), vdd_a[0]),
                 _contacts([mid], nbody_lo + CNT_C, t["vdd_cont_um"][0] - CNT_B))
     sl.place(nbody, 0, 0)
+
+    # rail ties, as the kit's
     rail_ties(sl)
 
-    # NWell over the upper part, finished 0.24 um beyond both sides as the kit's cells.
+    # NWell, kit overhang past both sides
     nw = tpl["nwell"]
     sl.box("NWell", -nw["overhang_um"], nw["bottom_um"], w + nw["overhang_um"], nw["top_um"])
 
-    # Metal1: rails, and a strap over each tie body's contacts.
+    # rails and tie straps
     vss = tpl.get("rails", "vss_um")
     vdd = tpl.get("rails", "vdd_um")
     sl.box("Metal1", 0, vss[0], w, vss[1])
@@ -103,7 +102,7 @@ def build(tpl: Template) -> Slice:
     sl.pin("Metal1", "VSS", 0, vss[0], w, vss[1])
     sl.pin("Metal1", "VDD", 0, vdd[0], w, vdd[1])
 
-    # Word lines, passed through on their Metal3 tracks.
+    # word lines passed through
     word_lines(sl)
 
     sl.boundary()
