@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # spacing.py           sensitive-pair spacing from the GDS
 # ----------------------------------------------------------------------------
-"""Sensitive-pair spacing of a bit cell, measured from its GDS (architecture 7.1, Spacing)."""
+"""Sensitive-pair spacing of a bit cell, measured from its GDS."""
 from __future__ import annotations
 
 import argparse
