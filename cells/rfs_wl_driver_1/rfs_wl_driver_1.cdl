@@ -5,7 +5,8 @@
 * WWL = WPA & WPB and RWL = RPA & RPB, each a NAND2 and an inverter.
 * RWLB is an inverter on RWL, so it follows RWL by one inverter delay.
 *
-* Load per output, across the 8 bits of the 16x8 macro and its 3 taps:
+* Load per output, across the 8 bits of the 16x8 macro and its 3 taps
+* (8 x 8.16 um + 3 x 0.96 um = 68.2 um of Metal3):
 *   WWL   4 access NMOS w=0.4 l=0.2 a bit     41.7 fF + 0.3 fF taps  -> 45 fF
 *   RWL   2 read NMOS w=0.7 l=0.13 a bit      43.3 fF + 0.4 fF taps  -> 45 fF
 *   RWLB  2 read PMOS w=0.64 l=0.13 a bit     36.6 fF + 0.3 fF taps  -> 45 fF

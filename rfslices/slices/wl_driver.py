@@ -242,12 +242,14 @@ def build(tpl: Template) -> Slice:
     rail_ties(sl)
 
     # --- write word line ------------------------------------------------------------------
+    # a's Via1 no further left than its pad's M1.b from the left edge
     nand_w.input_a("WPA", 0.26)
     nand_w.input_b("WPB")
     nand_w.drive(inv_w)
     inv_w.output("WWL", width)
 
     # --- read word line and its complement ------------------------------------------------
+    # a's Via1 pad kept M1.b from the WWL inverter's last drain strap
     nand_r.input_a("RPB", inv_w.c[3] + 0.13 + 0.18 + 0.145)
     nand_r.input_b("RPA")
     nand_r.drive(inv_r)
