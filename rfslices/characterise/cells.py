@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# cells.py             cell descriptions for the characteriser
+# ----------------------------------------------------------------------------
+"""What each cell is to Liberty: pins, functions, legal inputs, arcs with side states, grids."""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import logic
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# index grids, ns and pF
+# The kit's 7-point axes with one more point in the first interval of each, where delay and
+# slew bend most; a value between points then lies within signoff's 5% of the straight line.
+SLEWS_NS = (0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0054, 0.0117, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# seconds an edge is given to settle: a fixed part and one per pF of load
+SETTLE_NS = 0.3
+SETTLE_NS_PER_PF = 16.0
+
+
+class DescriptionError(ValueError):
+    """A cell description that cannot be characterised as written."""
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str                  # input or output
+    function: str = ""              # Liberty function of an output
+    three_state: str = ""           # true while the output is off
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    pin: str
+    kind: str = "combinational"     # or three_state (enable and disable from one pair of runs)
+    sides: tuple = ((),)            # side-input states, each ((pin, level), ...); the slowest is written
+    together: tuple = ()            # ((pin, same), ...): inputs that switch with related
+
+    @property
+    def name(self) -> str:
+        return f"{self.related}-{self.pin}"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple
+    arcs: tuple
+    legal: str = ""
+    slews_ns: tuple = SLEWS_NS
+    loads_pf: tuple = LOADS_PF
+    settle_ns: float = SETTLE_NS
+    settle_ns_per_pf: float = SETTLE_NS_PER_PF
+    lef: str = ""                   # default: lef/CELL.lef, then the kit's LEF
+
+    @property
+    def inputs(self) -> list:
+        return [p.name for p in self.pins if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list:
+        return [p.name for p in self.pins if p.direction == "output"]
+
+    def pin(self, name: str) -> Pin:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise DescriptionError(f"{self.name} has no pin {name}")
+
+
+# ---------------------------------------------------------------------------- arc logic
+def levels_of(arc: Arc, side: tuple, related: int) -> dict:
+    """Every input's level with the related pin at `related`."""
+    out = dict(side)
+    out[arc.related] = related
+    for name, same in arc.together:
+        out[name] = related if same else 1 - related
+    return out
+
+
+def output_level(cell: Cell, pin: str, levels: dict):
+    """0, 1, or "z" where the three-state expression turns the output off."""
+    p = cell.pin(pin)
+    if p.three_state and logic.evaluate(p.three_state, levels):
+        return "z"
+    return logic.evaluate(p.function, levels)
+
+
+def enabling_level(cell: Cell, arc: Arc, side: tuple) -> int:
+    """The related pin's level that turns a three-state output on."""
+    on = [lv for lv in (0, 1) if output_level(cell, arc.pin, levels_of(arc, side, lv)) != "z"]
+    if len(on) != 1:
+        raise DescriptionError(f"{cell.name} {arc.name}: {arc.related} does not turn {arc.pin} on and off")
+    return on[0]
+
+
+def sense(cell: Cell, arc: Arc) -> str:
+    """positive_unate or negative_unate, the same in every side state."""
+    found = set()
+    for side in arc.sides:
+        if arc.kind == "three_state":
+            found.add("positive_unate" if enabling_level(cell, arc, side) == 1 else "negative_unate")
+        else:
+            high = output_level(cell, arc.pin, levels_of(arc, side, 1))
+            found.add("positive_unate" if high == 1 else "negative_unate")
+    if len(found) != 1:
+        raise DescriptionError(f"{cell.name} {arc.name}: the sense differs between side states")
+    return found.pop()
+
+
+def check(cell: Cell) -> Cell:
+    """Raises DescriptionError on a description that cannot be run; returns the cell."""
+    names = [p.name for p in cell.pins]
+    if len(set(names)) != len(names):
+        raise DescriptionError(f"{cell.name}: a pin is named twice")
+    for p in cell.pins:
+        if p.direction not in ("input", "output"):
+            raise DescriptionError(f"{cell.name} {p.name}: direction {p.direction!r} is neither input nor output")
+        if p.direction == "output" and not p.function:
+            raise DescriptionError(f"{cell.name} {p.name}: an output needs its function")
+        for text in filter(None, (p.function, p.three_state)):
+            unknown = logic.names(text) - set(cell.inputs)
+            if unknown:
+                raise DescriptionError(f"{cell.name} {p.name}: {text!r} names {', '.join(sorted(unknown))}, no input")
+    if cell.legal and logic.names(cell.legal) - set(cell.inputs):
+        raise DescriptionError(f"{cell.name}: legal {cell.legal!r} names a pin that is no input")
+    for label, axis in (("slews_ns", cell.slews_ns), ("loads_pf", cell.loads_pf)):
+        if len(axis) < 2:
+            raise DescriptionError(f"{cell.name}: the table axis {label} needs two points or more")
+        if any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
+            raise DescriptionError(f"{cell.name}: the table axis {label} must rise from above zero")
+    if not cell.arcs:
+        raise DescriptionError(f"{cell.name}: no arc to characterise")
+    for arc in cell.arcs:
+        if arc.related not in cell.inputs or arc.pin not in cell.outputs:
+            raise DescriptionError(f"{cell.name} {arc.name}: related must be an input and pin an output")
+        if arc.kind not in ("combinational", "three_state"):
+            raise DescriptionError(f"{cell.name} {arc.name}: kind {arc.kind!r} is not characterised")
+        moving = {arc.related, *(n for n, _ in arc.together)}
+        for side in arc.sides:
+            if set(dict(side)) | moving != set(cell.inputs) or set(dict(side)) & moving:
+                raise DescriptionError(f"{cell.name} {arc.name}: side state {dict(side)} must set every other input")
+            for level in (0, 1):
+                levels = levels_of(arc, side, level)
+                if cell.legal and not logic.evaluate(cell.legal, levels):
+                    raise DescriptionError(f"{cell.name} {arc.name}: {logic.when(levels)} is not legal")
+            ends = [output_level(cell, arc.pin, levels_of(arc, side, lv)) for lv in (0, 1)]
+            if arc.kind == "combinational" and (ends[0] == ends[1] or "z" in ends):
+                raise DescriptionError(f"{cell.name} {arc.name}: side state {dict(side)} does not let "
+                                       f"{arc.related} switch {arc.pin}")
+            if arc.kind == "three_state" and "z" not in ends:
+                raise DescriptionError(f"{cell.name} {arc.name}: {arc.related} does not turn {arc.pin} off")
+        sense(cell, arc)
+    return cell
+
+
+# ---------------------------------------------------------------------------- areas
+def kit_lef() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+def area_um2(cell: Cell) -> float:
+    """Width times height from the MACRO's SIZE in the cell's LEF."""
+    paths = [Path(cell.lef)] if cell.lef else [ROOT / "lef" / f"{cell.name}.lef", kit_lef()]
+    for path in paths:
+        if path.is_file():
+            m = re.search(rf"MACRO\s+{re.escape(cell.name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text(), re.S)
+            if m:
+                return float(m.group(1)) * float(m.group(2))
+    raise DescriptionError(f"{cell.name}: no LEF with its SIZE among {', '.join(map(str, paths))}")
+
+
+# ---------------------------------------------------------------------------- cells
+def _side(**levels) -> tuple:
+    return tuple(levels.items())
+
+
+KIT = {c.name: c for c in (
+    Cell("sg13g2_inv_1",
+         pins=(Pin("A", "input"), Pin("Y", "output", "!A")),
+         arcs=(Arc("A", "Y"),)),
+    Cell("sg13g2_ebufn_2",
+         pins=(Pin("A", "input"), Pin("TE_B", "input"), Pin("Z", "output", "A", three_state="TE_B")),
+         arcs=(Arc("A", "Z", sides=(_side(TE_B=0),)),
+               Arc("TE_B", "Z", "three_state", sides=(_side(A=0), _side(A=1)))),
+         loads_pf=(0.001, 0.0054, 0.0117, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3, 0.6)),
+)}
+
+SLICES = {c.name: c for c in (
+    Cell("rfs_wl_driver_1",
+         pins=(Pin("WPA", "input"), Pin("WPB", "input"), Pin("RPA", "input"), Pin("RPB", "input"),
+               Pin("WWL", "output", "WPA & WPB"), Pin("RWL", "output", "RPA & RPB"),
+               Pin("RWLB", "output", "!(RPA & RPB)")),
+         arcs=(Arc("WPA", "WWL", sides=(_side(WPB=1, RPA=0, RPB=0),)),
+               Arc("WPB", "WWL", sides=(_side(WPA=1, RPA=0, RPB=0),)),
+               Arc("RPA", "RWL", sides=(_side(RPB=1, WPA=0, WPB=0),)),
+               Arc("RPB", "RWL", sides=(_side(RPA=1, WPA=0, WPB=0),)),
+               Arc("RPA", "RWLB", sides=(_side(RPB=1, WPA=0, WPB=0),)),
+               Arc("RPB", "RWLB", sides=(_side(RPA=1, WPA=0, WPB=0),)))),
+    Cell("rfs_read_port_1",
+         pins=(Pin("RBL", "input"), Pin("RBLB", "input"), Pin("RE", "input"),
+               Pin("DOUT", "output", "RBL", three_state="!RE")),
+         legal="RBL ^ RBLB",
+         arcs=(Arc("RBL", "DOUT", sides=(_side(RE=1),), together=(("RBLB", False),)),
+               Arc("RE", "DOUT", "three_state", sides=(_side(RBL=0, RBLB=1), _side(RBL=1, RBLB=0))))),
+)}
+
+CELLS = KIT | SLICES
+
+
+def lookup(name: str) -> Cell:
+    if name not in CELLS:
+        raise DescriptionError(f"{name} has no description; known: {', '.join(CELLS)}")
+    return check(CELLS[name])

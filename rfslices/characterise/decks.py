@@ -1,0 +1,285 @@
+# ----------------------------------------------------------------------------
+# decks.py             ngspice decks of the characteriser
+# ----------------------------------------------------------------------------
+"""Plain decks that print `name = value`: delay runs, three-state runs, pin capacitance, leakage."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import spice
+from . import cells as described
+from . import logic
+
+POWER, GROUND = re.compile(r"VDD|VPWR", re.I), re.compile(r"VSS|VGND|GND", re.I)
+
+# run timing, s
+START = 50e-12                  # first edge after the operating point
+RELEASE = 100e-12               # a three-state output is held at the other rail until this before its edge
+HOLD_S = 1e-3                   # that hold's conductance
+DISABLE_S = 1e-4                # pull against the driver while it is turned off (10 kOhm)
+DISABLE_SETTLE = 0.5e-9         # driver against that pull before the disable edge
+DISABLE_WINDOW = 1e-9           # after the disable ramp
+PINCAP_RAMP = 100e-12           # output driven from a source, driver off
+# The longest time step follows the output's edge, which is short at light loads and with
+# fast ramps; a step cap set by the input ramp alone made long settle windows expensive.
+STEP_MAX = 10e-12
+STEP_MIN = 0.5e-12
+STEP_PER_RAMP = 1 / 400
+STEP_PER_FARAD = 30e-12 / 1e-12
+STEP_FIXED = 1e-12
+OPTIONS = ".option method=gear"
+
+
+@dataclass
+class Deck:
+    text: str
+    want: list
+    plan: dict = field(default_factory=dict)
+
+
+def node(pin: str) -> str:
+    return pin.lower()
+
+
+def ports(netlist: Path, cell: str) -> list:
+    """The .subckt's ports, in order."""
+    text = netlist.read_text()
+    m = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*(?:\n\+[^\n]*)*)", text)
+    if not m:
+        raise described.DescriptionError(f"{netlist} has no .subckt {cell}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def _frame(cell: described.Cell, corner, netlist: Path, title: str, drive=()) -> list:
+    """Title, banner, models, netlist, supplies and the cell; outputs go through a sense source."""
+    pins = {p.name for p in cell.pins}
+    order, supplies = [], []
+    for port in ports(netlist, cell.name):
+        if POWER.fullmatch(port):
+            supplies.append(f"v{node(port)} {node(port)} 0 {corner.vdd:g}")
+            order.append(node(port))
+        elif GROUND.fullmatch(port):
+            supplies.append(f"v{node(port)} {node(port)} 0 0")
+            order.append(node(port))
+        elif port in pins:
+            order.append(f"{node(port)}_drv" if port in cell.outputs else node(port))
+        else:
+            raise described.DescriptionError(f"{cell.name}: the netlist's port {port} is not in its description")
+    missing = pins - set(ports(netlist, cell.name))
+    if missing:
+        raise described.DescriptionError(f"{cell.name}: {', '.join(sorted(missing))} not a port of {netlist}")
+    rule = "* " + "-" * 76
+    return [f"* {title}", rule, f"* {'deck.sp':<20} {cell.name}, {corner.name}, generated", rule,
+            spice.header(corner).rstrip("\n"),
+            OPTIONS,
+            f".include {netlist}",
+            *supplies,
+            f"xdut {' '.join(order)} {cell.name}",
+            *(f"vsense_{node(o)} {node(o)}_drv {node(o)} 0" for o in cell.outputs)]
+
+
+def _pwl(points) -> str:
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def ramp(slew: float, header, rising: bool) -> float:
+    """Full-swing time of a straight ramp whose lower-to-upper threshold time is the slew."""
+    edge = "rise" if rising else "fall"
+    span = header.threshold(f"slew_upper_threshold_pct_{edge}") - header.threshold(f"slew_lower_threshold_pct_{edge}")
+    if span <= 0:
+        raise described.DescriptionError("the upper slew threshold is not above the lower one")
+    return slew * header.derate / span
+
+
+def settle(cell: described.Cell, load: float) -> float:
+    return (cell.settle_ns + cell.settle_ns_per_pf * load * 1e12) * 1e-9
+
+
+def step(width: float, load: float) -> float:
+    return min(max(width * STEP_PER_RAMP, STEP_FIXED + STEP_PER_FARAD * load, STEP_MIN), STEP_MAX)
+
+
+def _tran(width: float, stop: float, load: float) -> str:
+    step_max = step(width, load)
+    # a little past the last measure, which ngspice cannot find at the very end
+    return f"tran {step_max / 10:.4g} {stop + 20e-12:.6g} 0 {step_max:.4g}"
+
+
+def _edge_measures(tag: str, k: int, pin: str, rising: bool, start: float, end: float, vdd: float, header,
+                   outputs: dict, inputs) -> tuple:
+    """Lines and figure names of one input edge and the outputs it switches."""
+    lines, want = [], []
+    way = "rise" if rising else "fall"
+    threshold = header.threshold(f"input_threshold_pct_{way}")
+    lines.append(f"meas tran tin_{tag}{k} when v({node(pin)})={threshold * vdd:.6g} {way}=1 td={start:.6g}")
+    want.append(f"tin_{tag}{k}")
+    for out, direction in outputs.items():
+        o = node(out)
+        for name, key in (("tout", "output_threshold_pct"), ("tlo", "slew_lower_threshold_pct"),
+                          ("thi", "slew_upper_threshold_pct")):
+            level = header.threshold(f"{key}_{direction}") * vdd
+            lines.append(f"meas tran {name}_{o}_{tag}{k} when v({o})={level:.6g} {direction}=1 td={start:.6g}")
+            want.append(f"{name}_{o}_{tag}{k}")
+        lines.append(f"meas tran vend_{o}_{tag}{k} find v({o}) at={end:.6g}")
+        want.append(f"vend_{o}_{tag}{k}")
+    for source in ["vdd", *(node(p) for p in inputs)]:
+        lines += [f"meas tran q{source}_{tag}{k} integ i(v{source}) from={start:.6g} to={end:.6g}",
+                  f"meas tran i{source}_{tag}{k} find i(v{source}) at={end:.6g}"]
+        want += [f"q{source}_{tag}{k}", f"i{source}_{tag}{k}"]
+    return lines, want
+
+
+# ---------------------------------------------------------------------------- delay runs
+def delay(cell, corner, header, netlist: Path, related: str, together: tuple, side: tuple,
+          outputs: list, slew: float) -> Deck:
+    """The related pin rises then falls, once for each load; every output sees the same load."""
+    vdd = corner.vdd
+    arc = described.Arc(related, outputs[0], together=together, sides=(side,))
+    low, high = described.levels_of(arc, side, 0), described.levels_of(arc, side, 1)
+    switching = {}
+    for out in outputs:
+        a, b = described.output_level(cell, out, low), described.output_level(cell, out, high)
+        switching[out] = "rise" if b == 1 else "fall"
+    moving = [related, *(n for n, _ in together)]
+    lines = _frame(cell, corner, netlist, f"{cell.name} {related} edges, slew {slew * 1e12:.4g} ps")
+    for pin in cell.inputs:
+        if pin not in moving:
+            lines.append(f"v{node(pin)} {node(pin)} 0 {low[pin] * vdd:g}")
+        else:
+            lines.append(f"v{node(pin)} {node(pin)} 0 pwl(0 {low[pin] * vdd:g})")
+    lines += [f"cload_{node(o)} {node(o)} 0 1f" for o in cell.outputs]
+    lines += [".control"]
+    want, plan = [], {"loads": [], "edges": []}
+    up, down = ramp(slew, header, True), ramp(slew, header, False)
+    for k, load in enumerate(cell.loads_pf):
+        c = load * 1e-12
+        wait = settle(cell, c)
+        t1 = START
+        t2 = t1 + up + wait
+        stop = t2 + down + wait
+        for pin in moving:
+            a, b = low[pin] * vdd, high[pin] * vdd
+            lines.append(f"alter @v{node(pin)}[pwl] = [ {_pwl([(0, a), (t1, a), (t1 + up, b), (t2, b), (t2 + down, a), (stop + 1e-9, a)])} ]")
+        lines += [f"alter cload_{node(o)} = {c:.6g}" for o in cell.outputs]
+        lines.append(_tran(min(up, down), stop, c))
+        edges = []
+        for tag, rising, start, end in (("a", True, t1, t2), ("b", False, t2, stop)):
+            outs = {o: (d if rising else ("fall" if d == "rise" else "rise")) for o, d in switching.items()}
+            more, names = _edge_measures(tag, k, related, rising, start, end, vdd, header, outs, moving)
+            lines += more
+            want += names
+            edges.append({"tag": tag, "rising": rising, "start": start, "end": end, "outputs": outs})
+        plan["loads"].append(c)
+        plan["edges"].append(edges)
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    plan |= {"moving": moving, "related": related, "vdd": vdd, "low": low, "high": high}
+    return Deck("\n".join(lines), want, plan)
+
+
+# ---------------------------------------------------------------------------- three-state runs
+def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: float) -> Deck:
+    """Enable from the other rail, then disable against a 10 kOhm pull, once for each load."""
+    vdd, out = corner.vdd, arc.pin
+    o = node(out)
+    on = described.enabling_level(cell, arc, side)
+    before, after = described.levels_of(arc, side, 1 - on), described.levels_of(arc, side, on)
+    level = described.output_level(cell, out, after)
+    other = (1 - level) * vdd
+    rising_on = on == 1
+    lines = _frame(cell, corner, netlist, f"{cell.name} {arc.related} enable and disable, slew {slew * 1e12:.4g} ps")
+    moving = [arc.related, *(n for n, _ in arc.together)]
+    for pin in cell.inputs:
+        if pin not in moving:
+            lines.append(f"v{node(pin)} {node(pin)} 0 {before[pin] * vdd:g}")
+        else:
+            lines.append(f"v{node(pin)} {node(pin)} 0 pwl(0 {before[pin] * vdd:g})")
+    lines += [f"cload_{node(p)} {node(p)} 0 1f" for p in cell.outputs]
+    lines += [f"bpull_{o} {o} 0 i=v(gpull_{o})*(v({o})-{other:g})",
+              f"vgpull_{o} gpull_{o} 0 pwl(0 {HOLD_S:g})",
+              ".control"]
+    want, plan = [], {"loads": [], "edges": []}
+    t_on, t_off = ramp(slew, header, rising_on), ramp(slew, header, not rising_on)
+    direction = "rise" if level == 1 else "fall"
+    for k, load in enumerate(cell.loads_pf):
+        c = load * 1e-12
+        wait = settle(cell, c)
+        t1 = START + RELEASE
+        t_pull = t1 + t_on + wait
+        t2 = t_pull + DISABLE_SETTLE
+        stop = t2 + t_off + DISABLE_WINDOW
+        pull = [(0, HOLD_S), (t1 - RELEASE / 2, HOLD_S), (t1 - RELEASE / 5, 0), (t_pull, 0),
+                (t_pull + 20e-12, DISABLE_S), (stop + 1e-9, DISABLE_S)]
+        lines.append(f"alter @vgpull_{o}[pwl] = [ {_pwl(pull)} ]")
+        for pin in moving:
+            a, b = before[pin] * vdd, after[pin] * vdd
+            lines.append(f"alter @v{node(pin)}[pwl] = [ {_pwl([(0, a), (t1, a), (t1 + t_on, b), (t2, b), (t2 + t_off, a), (stop + 1e-9, a)])} ]")
+        lines += [f"alter cload_{node(p)} = {c:.6g}" for p in cell.outputs]
+        lines.append(_tran(min(t_on, t_off), stop, c))
+        more, names = _edge_measures("a", k, arc.related, rising_on, t1, t_pull, vdd, header, {out: direction}, moving)
+        lines += more
+        want += names
+        way = "fall" if rising_on else "rise"
+        threshold = header.threshold(f"input_threshold_pct_{way}")
+        lines += [f"meas tran tin_b{k} when v({node(arc.related)})={threshold * vdd:.6g} {way}=1 td={t2:.6g}",
+                  f"meas tran idrv0_b{k} find i(vsense_{o}) at={t2:.6g}",
+                  f"let idrvhalf_b{k} = idrv0_b{k} / 2",
+                  f"meas tran tdis_b{k} when i(vsense_{o})=$&idrvhalf_b{k} cross=1 td={t2:.6g}"]
+        for pin in moving:
+            lines += [f"meas tran q{node(pin)}_b{k} integ i(v{node(pin)}) from={t2:.6g} to={stop:.6g}",
+                      f"meas tran i{node(pin)}_b{k} find i(v{node(pin)}) at={stop:.6g}"]
+            want += [f"q{node(pin)}_b{k}", f"i{node(pin)}_b{k}"]
+        want += [f"tin_b{k}", f"idrv0_b{k}", f"tdis_b{k}"]
+        plan["loads"].append(c)
+        plan["edges"].append([{"tag": "a", "rising": rising_on, "start": t1, "end": t_pull, "outputs": {out: direction}},
+                              {"tag": "b", "rising": not rising_on, "start": t2, "end": stop, "outputs": {}}])
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    plan |= {"moving": moving, "related": arc.related, "vdd": vdd, "level": level, "low": before, "high": after}
+    return Deck("\n".join(lines), want, plan)
+
+
+# ---------------------------------------------------------------------------- pin capacitance
+def output_capacitance(cell, corner, header, netlist: Path, arc) -> Deck:
+    """A three-state output driven from a source with its driver off, in each side state."""
+    vdd, o = corner.vdd, node(arc.pin)
+    lines = _frame(cell, corner, netlist, f"{cell.name} {arc.pin} capacitance, driver off")
+    off = {side: described.levels_of(arc, side, 1 - described.enabling_level(cell, arc, side)) for side in arc.sides}
+    first = off[arc.sides[0]]
+    lines += [f"v{node(p)} {node(p)} 0 dc {first[p] * vdd:g}" for p in cell.inputs]
+    t1, wait = START, 1e-9
+    t2 = t1 + PINCAP_RAMP + wait
+    stop = t2 + PINCAP_RAMP + wait
+    lines += [f"vdrive_{o} {o} 0 pwl({_pwl([(0, 0), (t1, 0), (t1 + PINCAP_RAMP, vdd), (t2, vdd), (t2 + PINCAP_RAMP, 0), (stop + 1e-9, 0)])})",
+              ".control"]
+    want = []
+    for k, side in enumerate(arc.sides):
+        lines += [f"alter v{node(p)} dc = {off[side][p] * vdd:g}" for p in cell.inputs]
+        lines.append(_tran(PINCAP_RAMP, stop, 0.0))
+        for tag, start, end in (("r", t1, t2), ("f", t2, stop)):
+            lines += [f"meas tran qout_{tag}{k} integ i(vdrive_{o}) from={start:.6g} to={end:.6g}",
+                      f"meas tran iout_{tag}{k} find i(vdrive_{o}) at={end:.6g}"]
+            want += [f"qout_{tag}{k}", f"iout_{tag}{k}"]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return Deck("\n".join(lines), want, {"sides": len(arc.sides), "vdd": vdd,
+                                         "windows": {"r": t2 - t1, "f": stop - t2}})
+
+
+# ---------------------------------------------------------------------------- leakage
+def leakage(cell, corner, netlist: Path) -> Deck:
+    """The supply's DC power in each legal input state."""
+    vdd = corner.vdd
+    states = logic.states(cell.inputs, cell.legal)
+    lines = _frame(cell, corner, netlist, f"{cell.name} leakage, {len(states)} states")
+    lines += [f"v{node(p)} {node(p)} 0 dc 0" for p in cell.inputs]
+    lines += [".control"]
+    want = []
+    for k, state in enumerate(states):
+        lines += [f"alter v{node(p)} dc = {state[p] * vdd:g}" for p in cell.inputs]
+        lines += ["op", f"let leak{k} = -{vdd:g} * i(vvdd)", f"print leak{k}"]
+        want.append(f"leak{k}")
+    lines += ["quit", ".endc", ".end", ""]
+    return Deck("\n".join(lines), want, {"states": states})
