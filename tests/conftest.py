@@ -44,13 +44,14 @@ def gds(tmp_path):
 
 
 def extracted(cell: str) -> Path:
-    """Builds CELL's GDS and has `signoff extract` write build/extracted/CELL.spice."""
+    """Builds CELL's GDS and has `signoff extract` write build/extracted/CELL.spice. A kit cell
+    (sg13g2_*) is extracted from the kit's own GDS, so it needs no build."""
     import shutil
     import subprocess
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH: the extracted netlist cannot be made")
-    for cmd in ([sys.executable, "-m", "rfslices", "gds", cell],
-                ["signoff", "extract", "signoff/rfslices.toml", cell]):
+    build = [] if cell.startswith("sg13g2_") else [[sys.executable, "-m", "rfslices", "gds", cell]]
+    for cmd in (*build, ["signoff", "extract", "signoff/rfslices.toml", cell]):
         run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         if run.returncode != 0:
             pytest.fail(f"{' '.join(cmd)} failed:\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
