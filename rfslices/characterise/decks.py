@@ -181,7 +181,8 @@ def delay(cell, corner, header, netlist: Path, related: str, together: tuple, si
 
 # ---------------------------------------------------------------------------- three-state runs
 def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: float) -> Deck:
-    """Enable from the other rail, then disable against a 10 kOhm pull, once for each load."""
+    """Enable from the other rail, then disable against a 10 kOhm pull, once for each load. The
+    disable delay and transition are those of the output stage's current, which the pull sets up."""
     vdd, out = corner.vdd, arc.pin
     o = node(out)
     on = described.enabling_level(cell, arc, side)
@@ -223,15 +224,22 @@ def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: flo
         want += names
         way = "fall" if rising_on else "rise"
         threshold = header.threshold(f"input_threshold_pct_{way}")
+        # the output stage's current falls through the library's thresholds, as a share of its start
+        away = "rise" if level == 0 else "fall"
+        shares = {"tdis": header.threshold(f"output_threshold_pct_{away}"),
+                  "tdhi": header.threshold(f"slew_upper_threshold_pct_{away}"),
+                  "tdlo": header.threshold(f"slew_lower_threshold_pct_{away}")}
         lines += [f"meas tran tin_b{k} when v({node(arc.related)})={threshold * vdd:.6g} {way}=1 td={t2:.6g}",
-                  f"meas tran idrv0_b{k} find i(vsense_{o}) at={t2:.6g}",
-                  f"let idrvhalf_b{k} = idrv0_b{k} / 2",
-                  f"meas tran tdis_b{k} when i(vsense_{o})=$&idrvhalf_b{k} cross=1 td={t2:.6g}"]
+                  f"meas tran idrv0_b{k} find i(vsense_{o}) at={t2:.6g}"]
+        for name, share in shares.items():
+            lines += [f"let i{name}_b{k} = idrv0_b{k} * {share:g}",
+                      f"meas tran {name}_b{k} when i(vsense_{o})=$&i{name}_b{k} cross=1 td={t2:.6g}"]
+            want.append(f"{name}_b{k}")
         for pin in moving:
             lines += [f"meas tran q{node(pin)}_b{k} integ i(v{node(pin)}) from={t2:.6g} to={stop:.6g}",
                       f"meas tran i{node(pin)}_b{k} find i(v{node(pin)}) at={stop:.6g}"]
             want += [f"q{node(pin)}_b{k}", f"i{node(pin)}_b{k}"]
-        want += [f"tin_b{k}", f"idrv0_b{k}", f"tdis_b{k}"]
+        want += [f"tin_b{k}", f"idrv0_b{k}"]
         plan["loads"].append(c)
         plan["edges"].append([{"tag": "a", "rising": rising_on, "start": t1, "end": t_pull, "outputs": {out: direction}},
                               {"tag": "b", "rising": not rising_on, "start": t2, "end": stop, "outputs": {}}])
@@ -270,7 +278,8 @@ def output_capacitance(cell, corner, header, netlist: Path, arc) -> Deck:
 
 # ---------------------------------------------------------------------------- leakage
 def leakage(cell, corner, netlist: Path) -> Deck:
-    """The supply's DC power in each legal input state."""
+    """DC power in each legal input state: from every source (the Liberty figure, which takes in
+    the inputs' gate current as the kit's does) and from the supply alone (for the energy runs)."""
     vdd = corner.vdd
     states = logic.states(cell.inputs, cell.legal)
     lines = _frame(cell, corner, netlist, f"{cell.name} leakage, {len(states)} states")
@@ -279,7 +288,9 @@ def leakage(cell, corner, netlist: Path) -> Deck:
     want = []
     for k, state in enumerate(states):
         lines += [f"alter v{node(p)} dc = {state[p] * vdd:g}" for p in cell.inputs]
-        lines += ["op", f"let leak{k} = -{vdd:g} * i(vvdd)", f"print leak{k}"]
-        want.append(f"leak{k}")
+        inputs = " ".join(f"- {state[p] * vdd:g} * i(v{node(p)})" for p in cell.inputs)
+        lines += ["op", f"let leakvdd{k} = -{vdd:g} * i(vvdd)", f"let leak{k} = leakvdd{k} {inputs}",
+                  f"print leakvdd{k}", f"print leak{k}"]
+        want += [f"leakvdd{k}", f"leak{k}"]
     lines += ["quit", ".endc", ".end", ""]
     return Deck("\n".join(lines), want, {"states": states})

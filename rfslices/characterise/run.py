@@ -108,7 +108,7 @@ def assemble(cell: described.Cell, corner, jobs: list) -> tables.CellTables:
     mine = [j for j in jobs if j.cell == cell.name]
     leak_job = next(j for j in mine if j.kind == "leakage")
     result.leakage = tables.leakage_states(cell, leak_job.figures, leak_job.deck.plan)
-    leak = {when: watts for when, watts in result.leakage}
+    leak = dict(tables.leakage_states(cell, leak_job.figures, leak_job.deck.plan, "leakvdd"))
     pick = min(range(len(slews)), key=lambda j: abs(slews[j] - CAPACITANCE_SLEW))
     charges = {p: {"rise": [], "fall": []} for p in cell.inputs}
 
@@ -167,12 +167,17 @@ def assemble(cell: described.Cell, corner, jobs: list) -> tables.CellTables:
             on = enable.setdefault((direction, side), {
                 "delay": _grid(len(slews), len(loads)), "transition": _grid(len(slews), len(loads)),
                 "energy": _grid(len(slews), len(loads))})
-            off = disable.setdefault((away, side), {"delay": _grid(len(slews), len(loads))})
+            off = disable.setdefault((away, side), {"delay": _grid(len(slews), len(loads)),
+                                                     "transition": _grid(len(slews), len(loads))})
             for k in range(len(loads)):
                 measured = tables.edge(figures, plan, k, "a", arc.pin)
                 on["delay"][j][k], on["transition"][j][k] = measured["delay"], measured["transition"]
                 on["energy"][j][k] = tables.edge_energy(figures, plan, k, "a", standing(plan, plan["high"]))
                 off["delay"][j][k] = figures[f"tdis_b{k}"] - figures[f"tin_b{k}"]
+                off["transition"][j][k] = figures[f"tdlo_b{k}"] - figures[f"tdhi_b{k}"]
+                if off["transition"][j][k] <= 0:
+                    raise tables.MeasureError(f"{arc.name}: the output stage's current does not fall on "
+                                              f"disable, load {loads[k] * 1e15:.4g} fF")
                 if j == pick and k == 0:
                     for pin in plan["moving"]:
                         for tag, levels in (("a", plan["high"]), ("b", plan["low"])):
@@ -181,12 +186,13 @@ def assemble(cell: described.Cell, corner, jobs: list) -> tables.CellTables:
         timing_on, timing_off, energy = {}, {}, {}
         for direction in ("rise", "fall"):
             on_sides = [grids for (d, _), grids in enable.items() if d == direction]
-            off_sides = [grids | {"transition": grids["delay"]} for (d, _), grids in disable.items() if d == direction]
+            off_sides = [grids for (d, _), grids in disable.items() if d == direction]
             if not on_sides or not off_sides:
                 raise tables.MeasureError(f"{arc.name}: no side state enables {arc.pin} to {direction}")
             worst = tables.slowest(on_sides)
             timing_on[f"cell_{direction}"], timing_on[f"{direction}_transition"] = worst["delay"], worst["transition"]
-            timing_off[f"cell_{direction}"] = tables.slowest(off_sides)["delay"]
+            worst = tables.slowest(off_sides)
+            timing_off[f"cell_{direction}"], timing_off[f"{direction}_transition"] = worst["delay"], worst["transition"]
             energy[f"{direction}_power"] = tables.largest([c["energy"] for c in on_sides])
         sense = described.sense(cell, arc)
         other = "negative_unate" if sense == "positive_unate" else "positive_unate"

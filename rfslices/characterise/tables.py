@@ -117,10 +117,11 @@ def input_charge(figures: dict, plan: dict, k: int, tag: str, pin: str) -> float
     return charge_capacitance(figures[f"q{p}_{tag}{k}"], figures[f"i{p}_{tag}{k}"], e["end"] - e["start"], plan["vdd"])
 
 
-def leakage_states(cell: described.Cell, figures: dict, plan: dict) -> list:
+def leakage_states(cell: described.Cell, figures: dict, plan: dict, key: str = "leak") -> list:
+    """(when, W) of each legal state; key "leakvdd" gives the supply's share alone."""
     out = []
     for k, state in enumerate(plan["states"]):
-        watts = figures[f"leak{k}"]
+        watts = figures[f"{key}{k}"]
         if watts < 0:
             raise MeasureError(f"the supply takes power back in state {logic.when(state)}")
         out.append((logic.when(state), watts))
