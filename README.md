@@ -41,13 +41,13 @@ The sources and views are placed as follows.
 | path | contents |
 |---|---|
 | template.toml | the template's numbers; doc/template.md is written from it |
-| rfslices/ | the Python package: template, devices (+ magic/devices.tcl), layout helpers, slices/ (one module a slice), cells (the cell lists), tiler, lef, spice (the ngspice runner), see/ (SET-study measurements) |
+| rfslices/ | the Python package: template, devices (+ magic/devices.tcl), layout helpers, slices/ (one module a slice), cells (the cell lists), tiler, lef, spice (the ngspice runner), characterise/ (Liberty from ngspice runs, doc/characterisation.md), see/ (SET-study measurements) |
 | cells/CELL/ | hand-written schematics (CELL.cdl), apart from the layout, and Verilog models |
 | benches/ | plain ngspice decks |
 | lef/ | generated LEF abstracts (committed; `make update-views`) |
 | signoff/ | rfslices.toml, the locked rfslices.limits.toml, pending |
 | tests/ | pytest |
-| doc/ | template.md (generated), design_review.rst, ci-timings.md |
+| doc/ | template.md (generated), design_review.rst, ci-timings.md, characterisation.md |
 
 Built files (GDS, extracted netlists, signoff's reports) go to build/ and are never committed.
 After a change to a generator, `make update-views` copies the rebuilt LEF and docs over the

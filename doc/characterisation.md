@@ -1,0 +1,109 @@
+# Characterisation
+
+## 1. Method
+
+The package rfslices/characterise writes NLDM Liberty at each corner of the locked limits from
+the project's own ngspice runs on the netlists that `signoff extract signoff/rfslices.toml CELL`
+writes (build/extracted/CELL.spice). Every run goes through rfslices/spice.py, so it takes the
+corner's models, temperature and supply from the locked corners, runs on one thread, prints
+`name = value` figures and is entered in build/sim-ledger.tsv. A failed measure, a figure that
+is not printed or a missing netlist stops the command with one line that names the cell and
+the corner.
+
+    python3 -m rfslices.characterise --corner typ_1p20V_25C --cells sg13g2_inv_1 --out lib/typ_1p20V_25C/rfslices.lib
+    python3 -m rfslices.characterise --corner all --cells A B --out 'lib/{corner}/rfslices.lib' --jobs 4
+
+A cell is described in rfslices/characterise/cells.py by its pins (direction, Liberty function,
+three_state expression), its legal input expression and its arcs, each with the side-input
+states in which it is characterised. The description is checked before any run: every side
+state must be legal, set every other input and let the related pin switch the output.
+
+## 2. Runs
+
+One deck is written for each cell, arc, side state and input slew, in its own folder under
+build/characterise/CORNER/CELL. The loads are swept inside that one run with `alter` and a
+repeated `tran`, so the run count is the number of slews times the side states. The runs are
+spread over a process pool in a fixed order (`--jobs`, default the core count).
+
+The decks and what each measures are listed below.
+
+| deck | stimulus | figures |
+|---|---|---|
+| delay | related pin rises, then falls; each output loaded alike | cell_rise, cell_fall, rise_transition, fall_transition, internal energy, input charge |
+| three_state | output held at the other rail, released 20 ps before the enabling edge; then disabled against a 10 kOhm pull | enable delay and transition, enable energy, disable delay and transition, input charge |
+| output capacitance | three-state output driven from a source with its driver off, in each side state | rise and fall capacitance of the output |
+| leakage | DC operating point in each legal input state | power from every source, and from the supply alone |
+
+The input edge is a straight ramp whose time between the library's lower and upper slew
+thresholds is the table's slew, so it spans the rail in slew / 0.6 at 20% and 80%. Delays run
+from the input's threshold crossing to the output's. This is the driver that signoff's arcs
+check uses when the library names no driver waveform (rig.py, `_edge`), and the thresholds are
+read from the kit's Liberty header of the same corner at run time.
+
+The internal energy of an edge is the supply's energy over the edge's window, less its standing
+current (the supply's share of the leakage in the state after the edge) and less C V^2 of each
+output that the edge charges. An edge with several switching outputs gives each an equal share.
+A pin's capacitance is the charge its source gives over one edge, less its standing current,
+over the swing, taken at the lightest load and the slew nearest 50 ps. The disable delay and
+transition are those of the output stage's current, which the 10 kOhm pull sets up, through
+the library's output and slew thresholds as a share of its starting value.
+
+Where an arc has several side states, each table entry takes the delay and slew of the slowest
+state, and each energy entry the largest.
+
+## 3. Grids and step
+
+The default axes are the kit's seven points with a point added in the first interval of each
+(slew 18.6, 42.4, 96.6, 174, 329.4, 640.8, 1263, 2507.4 ps; load 1, 5.4, 11.7, 23.4, 39, 64.8,
+108, 180, 300 fF). A cell can set its own, and sg13g2_ebufn_2 ends at 600 fF as the kit's
+max_capacitance does. The longest time step follows the expected output edge (1 ps plus 30 ps
+per pF of load, or a 400th of the input ramp, at most 10 ps). On sg13g2_ebufn_2 at
+typ_1p20V_25C this kept every delay and slew within 0.15 of signoff's tolerance (5% or 2 ps) of
+a run at a 0.5 ps step (build/characterise/try, four slews, ten loads).
+
+## 4. Results on kit cells
+
+The kit cells sg13g2_inv_1 and sg13g2_ebufn_2 were characterised at the three corners with the
+second command of section 1. `signoff extract` accepts them with the project's configuration
+as it stands. The run counts and ngspice time are given below (build/sim-ledger.tsv).
+
+| cell | runs, three corners | core-minutes |
+|---|---|---|
+| sg13g2_inv_1 | 27 | 0.31 |
+| sg13g2_ebufn_2 | 78 | 4.17 |
+
+A scratch configuration under build/characterise/signoff (written by
+`python3 -m rfslices.characterise.scratch`) points signoff's models checks at the written
+Liberty. Its results are listed below.
+
+| configuration | command | result |
+|---|---|---|
+| kind cells | `signoff run build/characterise/signoff/kit.toml --only liberty,arcs,logic -v` | liberty 42 of 42, logic 13 of 13, arcs 69 of 69 items pass |
+| kind models | `signoff run build/characterise/signoff/kit_models.toml --only liberty,arcs,reference -v` | liberty 36 of 36 and reference 3 of 3 pass (median error against the kit's tables 4.4%, 4.1% and 4.4%); arcs 104 of 105 |
+
+The one miss is a point between grid points of sg13g2_ebufn_2's enable rise_transition at
+slow_1p08V_125C (slew 251.7 ps, load 3.2 fF), where the table gives 63.39 ps and ngspice 67.2 ps
+(5.7% against 5%). The enable slew turns there from the cell's own edge to the input ramp's. A
+point at 240 ps moved the miss to another point of the same light-load corner and took the cell
+past 5 core-minutes, so it was not kept, and a load point at 2.5 fF left it where it was.
+Signoff does not simulate three_state_disable arcs.
+
+The test test_inverter_delay_near_the_kits compares one point with the kit's own Liberty at
+typ_1p20V_25C (slew 96.6 ps, load 23.4 fF). The values it prints are listed below, and it
+allows 15%.
+
+| table | own | kit | difference |
+|---|---|---|---|
+| cell_fall | 103.01 ps | 117.85 ps | -12.6% |
+| cell_rise | 115.44 ps | 127.38 ps | -9.4% |
+
+The kit clamps its enable delays of sg13g2_ebufn_2 at slow ramps (0.0793 ns repeated), where a
+straight ramp gives a negative delay at light load, because the output stage starts to conduct
+before the enable pin reaches its threshold. The written tables keep the simulated value,
+which is what signoff's arcs check measures.
+
+## 5. Not characterised
+
+Internal power of an input pin whose edge switches no output, timing constraints and sequential
+cells are not characterised yet. The holding state of rfs_read_port_1 (RBL equal to RBLB) is
+outside its legal expression, so neither its leakage nor its timing is measured.
