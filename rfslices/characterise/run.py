@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import concurrent.futures
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
