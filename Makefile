@@ -22,12 +22,19 @@ ifeq ($(strip $(SLICES)),)
 $(error `$(PYTHON) -m rfslices cells slices` listed no slice)
 endif
 CELLS := $(SLICES) $(ARRAYS)
+LIB_CELLS := $(shell $(PYTHON) -m rfslices cells liberty)
+CORNERS := $(shell $(PYTHON) -m rfslices cells corners)
+TYP := $(firstword $(CORNERS))
 
 SRC := template.toml $(wildcard rfslices/*.py rfslices/slices/*.py rfslices/magic/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(LIB_CELLS:%=build/extracted/%.spice)
+BUILT_LIB := $(CORNERS:%=build/lib/%/rfslices.lib)
+BUILT_V := $(foreach c,$(LIB_CELLS),build/verilog/$(c)/$(c).v)
+CHAR_SRC := $(wildcard rfslices/characterise/*.py) rfslices/spice.py signoff/rfslices.limits.toml
 
-.PHONY: all views gds lef update-views doc signoff extract test tools clean
+.PHONY: all views gds lef lib verilog update-views doc signoff extract test tools clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -49,7 +56,7 @@ $(VENV)/pytest-$(PYTEST_VERSION).stamp:
 	touch $@
 
 # ---------------------------------------------------------------------------- views
-views: gds lef build/doc/template.md
+views: gds lef lib verilog build/doc/template.md
 
 gds: $(GDS)
 lef: $(BUILT_LEF)
@@ -63,6 +70,23 @@ $(ARRAYS:%=build/gds/%.gds): $(SLICES:%=build/gds/%.gds)
 build/lef/%.lef: build/gds/%.gds rfslices/lef.py
 	$(PYTHON) -m rfslices lef $*
 
+# ---------------------------------------------------------------------------- timing views
+# Liberty at every corner from the project's ngspice runs on `signoff extract`'s netlists; one
+# characteriser run for all corners, its pool sized by nproc.
+build/extracted/%.spice: build/gds/%.gds $(wildcard cells/*/*.cdl)
+	$(SIGNOFF) extract $(CONFIG) $*
+
+lib: $(BUILT_LIB)
+
+$(BUILT_LIB) &: $(EXTRACTED) $(CHAR_SRC)
+	$(PYTHON) -m rfslices.characterise --corner all --cells $(LIB_CELLS) --out 'build/lib/{corner}/rfslices.lib'
+
+# specify blocks from the typical Liberty
+verilog: $(BUILT_V)
+
+build/verilog/%.v: build/lib/$(TYP)/rfslices.lib rfslices/verilog.py
+	$(PYTHON) -m rfslices verilog $(notdir $*) --lib build/lib/$(TYP)/rfslices.lib
+
 build/doc/template.md: $(SRC) build/gds/rfs_tap_edge.gds build/gds/rfs_dice_bit.gds
 	$(PYTHON) -m rfslices template-doc --out $@
 
@@ -70,6 +94,8 @@ build/doc/template.md: $(SRC) build/gds/rfs_tap_edge.gds build/gds/rfs_dice_bit.
 # before committing a change to a generator.
 update-views: views
 	cp $(BUILT_LEF) lef/
+	for c in $(CORNERS); do mkdir -p lib/$$c && cp build/lib/$$c/rfslices.lib lib/$$c/; done
+	for c in $(LIB_CELLS); do cp build/verilog/$$c/$$c.v cells/$$c/$$c.v; done
 	cp build/doc/template.md doc/template.md
 
 doc: build/doc/template.md

@@ -48,16 +48,35 @@ def main(argv=None) -> int:
     for cmd in ("gds", "lef"):
         p = sub.add_parser(cmd)
         p.add_argument("cells", nargs="+")
+    p = sub.add_parser("verilog")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--lib", required=True, help="the typical corner's Liberty")
+    p.add_argument("--out", default=str(ROOT / "build" / "verilog"), help="folder of CELL/CELL.v")
     p = sub.add_parser("template-doc")
     p.add_argument("--out", default=str(ROOT / "doc" / "template.md"))
     p = sub.add_parser("cells")
-    p.add_argument("kind", nargs="?", choices=("slices", "arrays"))
+    p.add_argument("kind", nargs="?", choices=("slices", "arrays", "liberty", "corners"))
     args = ap.parse_args(argv)
 
     # cell list, no template needed
     if args.cmd == "cells":
-        chosen = {"slices": list(cells.SLICES), "arrays": list(cells.ARRAYS)}.get(args.kind, cells.names())
+        if args.kind == "corners":
+            from . import spice
+            chosen = list(spice.corners())
+        elif args.kind == "liberty":
+            chosen = cells.liberty_cells()
+        else:
+            chosen = {"slices": list(cells.SLICES), "arrays": list(cells.ARRAYS)}.get(args.kind, cells.names())
         print(" ".join(chosen))
+        return 0
+
+    # Verilog models' specify blocks from the Liberty
+    if args.cmd == "verilog":
+        from . import verilog
+        for name in args.cells:
+            out = Path(args.out) / name / f"{name}.v"
+            verilog.generate(name, ROOT / "cells" / name / f"{name}.v", Path(args.lib), out)
+            print(out)
         return 0
 
     # GDS, LEF or the template page
@@ -83,9 +102,10 @@ def _main_one_line() -> int:
     from .lef import LefError
     from .template import TemplateError
     from .tiler import TilerError
+    from .verilog import VerilogError
     try:
         return main()
-    except (DeviceError, LefError, TemplateError, TilerError) as exc:
+    except (DeviceError, LefError, TemplateError, TilerError, VerilogError) as exc:
         print(f"rfslices: {exc}", file=sys.stderr)
         return 1
 

@@ -34,6 +34,12 @@ def array_pins(rows: int, bits: int) -> dict:
     return pins
 
 
+def liberty_cells() -> list:
+    """The library's cells that the characteriser describes, in the library's order."""
+    from .characterise.cells import CELLS as described
+    return [n for n in names() if n in described]
+
+
 def names() -> list:
     """Every cell name, slices first."""
     return list(SLICES) + list(ARRAYS)

@@ -27,7 +27,11 @@ def main(argv=None) -> int:
     corner_names = list(spice.corners()) if args.corner == ["all"] else args.corner
     if len(corner_names) > 1 and "{corner}" not in args.out:
         ap.error("--out needs {corner} when more than one corner is characterised")
-    command = "python3 -m rfslices.characterise " + " ".join(shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
+    # the command as written into each Liberty: --jobs changes no figure, so it is left out
+    words = ["--corner", *args.corner, "--cells", *args.cells, "--out", args.out]
+    if args.library != ap.get_default("library"):
+        words += ["--library", args.library]
+    command = "python3 -m rfslices.characterise " + " ".join(shlex.quote(a) for a in words)
 
     total_runs, total_seconds = 0, 0.0
     for name in corner_names:

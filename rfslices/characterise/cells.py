@@ -19,6 +19,13 @@ ROOT = Path(__file__).resolve().parents[2]
 SLEWS_NS = (0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0054, 0.0117, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
+# The word-line driver's grids: its word line is about 45 fF (8 columns), so the loads reach
+# four times that; its inputs come from a predecoder's output stage, so slews stop at
+# 0.64 ns. Its output stages of four fingers settle in half the default time a pF.
+WL_SLEWS_NS = SLEWS_NS[:6]
+WL_LOADS_PF = (0.001, 0.0054, 0.0117, 0.0234, 0.045, 0.09, 0.18)
+WL_SETTLE_NS_PER_PF = 8.0
+
 # seconds an edge is given to settle: a fixed part and one per pF of load
 SETTLE_NS = 0.3
 SETTLE_NS_PER_PF = 16.0
@@ -204,7 +211,8 @@ SLICES = {c.name: c for c in (
                Arc("RPA", "RWL", sides=(_side(RPB=1, WPA=0, WPB=0),)),
                Arc("RPB", "RWL", sides=(_side(RPA=1, WPA=0, WPB=0),)),
                Arc("RPA", "RWLB", sides=(_side(RPB=1, WPA=0, WPB=0),)),
-               Arc("RPB", "RWLB", sides=(_side(RPA=1, WPA=0, WPB=0),)))),
+               Arc("RPB", "RWLB", sides=(_side(RPA=1, WPA=0, WPB=0),))),
+         slews_ns=WL_SLEWS_NS, loads_pf=WL_LOADS_PF, settle_ns_per_pf=WL_SETTLE_NS_PER_PF),
     Cell("rfs_read_port_1",
          pins=(Pin("RBL", "input"), Pin("RBLB", "input"), Pin("RE", "input"),
                Pin("DOUT", "output", "RBL", three_state="!RE")),
