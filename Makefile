@@ -32,9 +32,11 @@ BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(LIB_CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/%/rfslices.lib)
 BUILT_V := $(foreach c,$(LIB_CELLS),build/verilog/$(c)/$(c).v)
+DS_CELLS := $(foreach c,$(LIB_CELLS),$(if $(wildcard cells/$(c)/datasheet.md),$(c)))
+BUILT_DS := $(DS_CELLS:%=build/datasheets/%.md)
 CHAR_SRC := $(wildcard rfslices/characterise/*.py) rfslices/spice.py signoff/rfslices.limits.toml
 
-.PHONY: all views gds lef lib verilog update-views doc signoff extract test tools clean
+.PHONY: all views gds lef lib verilog datasheets update-views doc signoff extract test tools clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -56,7 +58,7 @@ $(VENV)/pytest-$(PYTEST_VERSION).stamp:
 	touch $@
 
 # ---------------------------------------------------------------------------- views
-views: gds lef lib verilog build/doc/template.md
+views: gds lef lib verilog datasheets build/doc/template.md
 
 gds: $(GDS)
 lef: $(BUILT_LEF)
@@ -87,6 +89,12 @@ verilog: $(BUILT_V)
 build/verilog/%.v: build/lib/$(TYP)/rfslices.lib rfslices/verilog.py
 	$(PYTHON) -m rfslices verilog $(notdir $*) --lib build/lib/$(TYP)/rfslices.lib
 
+# one-page datasheets, each from its hand-written source and the views just built
+datasheets: $(BUILT_DS)
+
+build/datasheets/%.md: cells/%/datasheet.md $(BUILT_LIB) build/lef/%.lef build/gds/%.gds rfslices/datasheet.py
+	$(PYTHON) -m rfslices datasheet $*
+
 build/doc/template.md: $(SRC) build/gds/rfs_tap_edge.gds build/gds/rfs_dice_bit.gds
 	$(PYTHON) -m rfslices template-doc --out $@
 
@@ -96,6 +104,8 @@ update-views: views
 	cp $(BUILT_LEF) lef/
 	for c in $(CORNERS); do mkdir -p lib/$$c && cp build/lib/$$c/rfslices.lib lib/$$c/; done
 	for c in $(LIB_CELLS); do cp build/verilog/$$c/$$c.v cells/$$c/$$c.v; done
+	mkdir -p doc/datasheets/img
+	for c in $(DS_CELLS); do cp build/datasheets/$$c.md doc/datasheets/; cp build/datasheets/img/$$c.png doc/datasheets/img/; done
 	cp build/doc/template.md doc/template.md
 
 doc: build/doc/template.md

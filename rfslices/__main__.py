@@ -52,6 +52,11 @@ def main(argv=None) -> int:
     p.add_argument("cells", nargs="+")
     p.add_argument("--lib", required=True, help="the typical corner's Liberty")
     p.add_argument("--out", default=str(ROOT / "build" / "verilog"), help="folder of CELL/CELL.v")
+    p = sub.add_parser("datasheet")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--lib-dir", default=str(ROOT / "build" / "lib"), help="folder of CORNER/rfslices.lib")
+    p.add_argument("--lef-dir", default=str(ROOT / "build" / "lef"))
+    p.add_argument("--out", default=str(ROOT / "build" / "datasheets"))
     p = sub.add_parser("template-doc")
     p.add_argument("--out", default=str(ROOT / "doc" / "template.md"))
     p = sub.add_parser("cells")
@@ -79,6 +84,17 @@ def main(argv=None) -> int:
             print(out)
         return 0
 
+    # datasheets from Liberty, LEF and layout
+    if args.cmd == "datasheet":
+        from . import datasheet
+        from .characterise.cells import CELLS as described
+        tpl = template.load()
+        for name in args.cells:
+            legal = described[name].legal if name in described else ""
+            print(datasheet.build(name, Path(args.out), Path(args.lib_dir), Path(args.lef_dir),
+                                  legal, tpl.site).relative_to(ROOT))
+        return 0
+
     # GDS, LEF or the template page
     tpl = template.load()
     if args.cmd == "gds":
@@ -103,9 +119,10 @@ def _main_one_line() -> int:
     from .template import TemplateError
     from .tiler import TilerError
     from .verilog import VerilogError
+    from .datasheet import DatasheetError
     try:
         return main()
-    except (DeviceError, LefError, TemplateError, TilerError, VerilogError) as exc:
+    except (DeviceError, LefError, TemplateError, TilerError, VerilogError, DatasheetError) as exc:
         print(f"rfslices: {exc}", file=sys.stderr)
         return 1
 

@@ -1,4 +1,3 @@
-* rfs_wl_driver_1: word-line driver, one per word
 * ----------------------------------------------------------------------------
 * rfs_wl_driver_1.cdl  word-line driver schematic, hand-written
 * ----------------------------------------------------------------------------

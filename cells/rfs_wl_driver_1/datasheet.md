@@ -1,0 +1,70 @@
+# rfs_wl_driver_1: word-line driver
+
+## 1. Function
+
+The cell drives the three word lines of one word of the register file. WWL = WPA & WPB opens
+the word's write access, and RWL = RPA & RPB with RWLB = !RWL enables the word's read drivers.
+WPA, WPB, RPA and RPB are lines of the write and read predecoders, so the tiler chooses a
+word's pair with vias on the predecode bus and the layout is the same for every word. The
+truth table, read from the Liberty functions, is the following.
+
+{{function}}
+
+## 2. Pins
+
+The inputs are Metal2 shapes on the 0.48 um pitch, each over the Metal3 track that a tiler
+uses to reach it from the left (WPA 0.84 um, WPB 1.68 um, RPA 2.10 um, RPB 2.94 um). The
+outputs are Metal3 lines on the word-line tracks of the template, which run to the right
+edge and abut the first bit slice or rfs_tap_edge. The pins are listed below.
+
+{{pins}}
+
+## 3. Size and layout
+
+The cell is one CoreSite row high, with rail ties like the kit's cells, so it abuts them. Its
+size is given below.
+
+{{size}}
+
+{{layout}}
+
+## 4. Circuit
+
+Each AND is a NAND2 followed by an inverter, and RWLB is an inverter on RWL, so RWLB follows
+RWL by one inverter delay. Every stage has four fingers: NMOS w = 0.72 um, PMOS w = 1.2 um,
+l = 0.13 um, 40 devices in all (cells/rfs_wl_driver_1/rfs_wl_driver_1.cdl).
+
+The cell is sized for the word line of the 16x8 macro: 8 bit slices and 3 taps, 68.2 um of
+Metal3. The load of one rfs_dice_bit was measured as the charge each word line draws over a
+0 to 1.2 V swing on the extracted cell at typ_1p20V_25C (benches/wl_load.sp). It is 41.7 fF
+for WWL, 43.3 fF for RWL and 36.6 fF for RWLB with the taps' wiring, so 45 fF stands for
+each line in the figures below.
+
+## 5. Timing
+
+The figures below are read from lib/CORNER/rfslices.lib, which `make lib` writes from the
+project's ngspice runs on the netlist of `signoff extract` (rfslices/characterise). Signoff's
+arcs check simulates the tables again at every corner. The tables span input slews of 18.6
+to 640.8 ps and loads of 1 to 180 fF.
+
+{{timing}}
+
+Note that RWLB lags RWL, so for a few tens of ps each read stack of the word has one half
+enabled while the word line switches.
+
+## 6. Power
+
+Leakage is the mean over the 16 input states, from every source as the kit counts it.
+Internal energy excludes the load's C V^2.
+
+{{power}}
+
+## 7. Checks and what was not characterised
+
+The function bench benches/wl_driver_function.sp runs in `make test` on the extracted netlist
+at typ_1p20V_25C (tests/test_bench_wl_driver.py). It shows the selected word's lines high,
+every unselected combination low and RWLB = !RWL.
+
+The characteriser itself was compared with the kit on sg13g2_inv_1 (doc/characterisation.md).
+Not characterised: internal power of an input edge that switches no output, slews above
+640.8 ps, and loads above 180 fF.
