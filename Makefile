@@ -58,7 +58,7 @@ $(VENV)/pytest-$(PYTEST_VERSION).stamp:
 	touch $@
 
 # ---------------------------------------------------------------------------- views
-views: gds lef lib verilog datasheets build/doc/template.md
+views: gds lef lib verilog datasheets build/doc/template.md build/doc/comparison.md
 
 gds: $(GDS)
 lef: $(BUILT_LEF)
@@ -95,6 +95,9 @@ datasheets: $(BUILT_DS)
 build/datasheets/%.md: cells/%/datasheet.md $(BUILT_LIB) build/lef/%.lef build/gds/%.gds rfslices/datasheet.py
 	$(PYTHON) -m rfslices datasheet $*
 
+build/doc/comparison.md: $(BUILT_LIB) rfslices/comparison.py rfslices/libread.py
+	$(PYTHON) -m rfslices comparison
+
 build/doc/template.md: $(SRC) build/gds/rfs_tap_edge.gds build/gds/rfs_dice_bit.gds
 	$(PYTHON) -m rfslices template-doc --out $@
 
@@ -107,8 +110,9 @@ update-views: views
 	mkdir -p doc/datasheets/img
 	for c in $(DS_CELLS); do cp build/datasheets/$$c.md doc/datasheets/; cp build/datasheets/img/$$c.png doc/datasheets/img/; done
 	cp build/doc/template.md doc/template.md
+	cp build/doc/comparison.md doc/comparison.md
 
-doc: build/doc/template.md
+doc: build/doc/template.md build/doc/comparison.md
 
 # ---------------------------------------------------------------------------- sign-off
 signoff: views

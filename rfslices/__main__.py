@@ -57,6 +57,9 @@ def main(argv=None) -> int:
     p.add_argument("--lib-dir", default=str(ROOT / "build" / "lib"), help="folder of CORNER/rfslices.lib")
     p.add_argument("--lef-dir", default=str(ROOT / "build" / "lef"))
     p.add_argument("--out", default=str(ROOT / "build" / "datasheets"))
+    p = sub.add_parser("comparison")
+    p.add_argument("--lib-dir", default=str(ROOT / "build" / "lib"), help="folder of CORNER/rfslices.lib")
+    p.add_argument("--out", default=str(ROOT / "build" / "doc" / "comparison.md"))
     p = sub.add_parser("template-doc")
     p.add_argument("--out", default=str(ROOT / "doc" / "template.md"))
     p = sub.add_parser("cells")
@@ -82,6 +85,12 @@ def main(argv=None) -> int:
             out = Path(args.out) / name / f"{name}.v"
             verilog.generate(name, ROOT / "cells" / name / f"{name}.v", Path(args.lib), out)
             print(out)
+        return 0
+
+    # our cells beside the kit's
+    if args.cmd == "comparison":
+        from . import comparison
+        print(comparison.write(Path(args.out), Path(args.lib_dir)))
         return 0
 
     # datasheets from Liberty, LEF and layout
@@ -120,9 +129,11 @@ def _main_one_line() -> int:
     from .tiler import TilerError
     from .verilog import VerilogError
     from .datasheet import DatasheetError
+    from .comparison import ComparisonError
     try:
         return main()
-    except (DeviceError, LefError, TemplateError, TilerError, VerilogError, DatasheetError) as exc:
+    except (DeviceError, LefError, TemplateError, TilerError, VerilogError, DatasheetError,
+            ComparisonError) as exc:
         print(f"rfslices: {exc}", file=sys.stderr)
         return 1
 

@@ -19,6 +19,23 @@ class Table:
     loads: list
     rows: list
 
+    def interp(self, slew: float, load: float) -> float:
+        """Bilinear between the grid points around (`slew`, `load`); outside the grid is an error."""
+        def bracket(axis, v, what):
+            if len(axis) == 1:
+                return 0, 0, 0.0      # a scalar or a one-axis table
+            if not axis[0] - 1e-12 <= v <= axis[-1] + 1e-12:
+                raise LibertyReadError(f"{what} {v} lies outside the table's {axis[0]} .. {axis[-1]}")
+            k = max(i for i in range(len(axis) - 1) if axis[i] <= v + 1e-12) if v > axis[0] else 0
+            k = min(k, len(axis) - 2)
+            return k, k + 1, (v - axis[k]) / (axis[k + 1] - axis[k])
+        i0, i1, fi = bracket(self.slews, slew, "slew")
+        j0, j1, fj = bracket(self.loads, load, "load")
+        r = self.rows
+        low = r[i0][j0] + (r[i0][j1] - r[i0][j0]) * fj
+        high = r[i1][j0] + (r[i1][j1] - r[i1][j0]) * fj
+        return low + (high - low) * fi
+
     def at(self, slew: float, load: float) -> float:
         """The entry at the index values nearest `slew` and `load`."""
         i = min(range(len(self.slews)), key=lambda k: abs(self.slews[k] - slew))
@@ -90,10 +107,17 @@ def _numbers(s: str) -> list:
     return [float(v) for v in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", s)]
 
 
-def _table(body: str) -> Table:
-    idx1 = re.search(r"index_1\s*\(\s*\"([^\"]*)\"", body)
-    idx2 = re.search(r"index_2\s*\(\s*\"([^\"]*)\"", body)
+def _table(body: str, template: str = "", templates: dict | None = None) -> Table:
+    """A table; an index it does not give is taken from its template, as Liberty allows."""
+    base = (templates or {}).get(template, "")
+    idx1 = re.search(r"index_1\s*\(\s*\"([^\"]*)\"", body) or re.search(r"index_1\s*\(\s*\"([^\"]*)\"", base)
+    idx2 = re.search(r"index_2\s*\(\s*\"([^\"]*)\"", body) or re.search(r"index_2\s*\(\s*\"([^\"]*)\"", base)
     vals = re.search(r"values\s*\((.*?)\);", body, re.S)
+    if vals and not idx1 and template == "scalar":
+        flat = _numbers(vals.group(1))
+        if len(flat) != 1:
+            raise LibertyReadError(f"a scalar table holds {len(flat)} values")
+        return Table([0.0], [0.0], [flat])
     if not (idx1 and vals):
         raise LibertyReadError("a table without index_1 or values")
     slews = _numbers(idx1.group(1))
@@ -105,7 +129,7 @@ def _table(body: str) -> Table:
 
 
 # ---------------------------------------------------------------------------- cells
-def _pin(name: str, body: str) -> Pin:
+def _pin(name: str, body: str, templates: dict) -> Pin:
     cap = _attr(body, "capacitance")
     pin = Pin(name, _attr(body, "direction") or "", _attr(body, "function") or "",
               _attr(body, "three_state") or "", float(cap) if cap is not None else None)
@@ -115,11 +139,12 @@ def _pin(name: str, body: str) -> Pin:
             raise LibertyReadError(f"pin {name}: a timing group without related_pin")
         tables = {}
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            for _, tb in groups(t, kind):
-                tables[kind] = _table(tb)
+            for tname, tb in groups(t, kind):
+                tables[kind] = _table(tb, tname, templates)
         pin.timing.append(Timing(related, _attr(t, "timing_sense") or "", _attr(t, "timing_type") or "combinational", tables))
     for _, p in groups(body, "internal_power"):
-        tables = {kind: _table(tb) for kind in ("rise_power", "fall_power") for _, tb in groups(p, kind)}
+        tables = {kind: _table(tb, tname, templates) for kind in ("rise_power", "fall_power")
+                  for tname, tb in groups(p, kind)}
         pin.power.append((_attr(p, "related_pin") or "", tables))
     return pin
 
@@ -133,13 +158,15 @@ def read(path: Path | str) -> dict:
     libs = list(groups(text, "library"))
     if len(libs) != 1:
         raise LibertyReadError(f"{p}: expected one library group, found {len(libs)}")
+    templates = {n: b for kind in ("lu_table_template", "power_lut_template")
+                 for n, b in groups(libs[0][1], kind)}
     out = {}
     for name, body in groups(libs[0][1], "cell"):
         area, leak = _attr(body, "area"), _attr(body, "cell_leakage_power")
         if area is None:
             raise LibertyReadError(f"{p}: cell {name} has no area")
         states = [(_attr(b, "when") or "", float(_attr(b, "value") or "nan")) for _, b in groups(body, "leakage_power")]
-        pins = {pn: _pin(pn, pb) for pn, pb in groups(body, "pin")}
+        pins = {pn: _pin(pn, pb, templates) for pn, pb in groups(body, "pin")}
         out[name] = Cell(name, float(area), float(leak) if leak is not None else float("nan"), states, pins)
     if not out:
         raise LibertyReadError(f"{p}: no cell")

@@ -110,3 +110,13 @@ def test_cell_missing_from_liberty_fails(tmp_path):
     model.write_text(MODEL)
     with pytest.raises(verilog.VerilogError, match="not in"):
         verilog.generate("c2", model, _lib(tmp_path), tmp_path / "o.v")
+
+
+def test_interpolation_between_and_outside_the_grid(tmp_path):
+    t = libread.read(_lib(tmp_path))["c1"].pins["Y"].timing[0].tables["cell_rise"]
+    assert t.interp(0.01, 0.001) == pytest.approx(0.11)
+    assert t.interp(0.055, 0.0055) == pytest.approx((0.11 + 0.12 + 0.21 + 0.22) / 4)
+    with pytest.raises(libread.LibertyReadError, match="load"):
+        t.interp(0.05, 0.02)
+    with pytest.raises(libread.LibertyReadError, match="slew"):
+        t.interp(0.001, 0.005)
