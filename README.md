@@ -45,10 +45,12 @@ The sources and views are placed as follows.
 | cells/CELL/ | hand-written schematics (CELL.cdl), apart from the layout, and Verilog models |
 | benches/ | plain ngspice decks |
 | lef/ | generated LEF abstracts (committed; `make update-views`) |
+| lib/CORNER/ | generated Liberty of the characterised cells at each corner (`make lib`, committed) |
 | signoff/ | rfslices.toml, the locked rfslices.limits.toml, pending |
 | tests/ | pytest |
 | doc/ | template.md (generated), design_review.rst, ci-timings.md, characterisation.md |
 
 Built files (GDS, extracted netlists, signoff's reports) go to build/ and are never committed.
-After a change to a generator, `make update-views` copies the rebuilt LEF and docs over the
-committed ones, because signoff's `rebuilt` check fails while they differ.
+After a change to a generator, `make update-views` copies the rebuilt LEF, Liberty, Verilog
+specify blocks and docs over the committed ones, because signoff's `rebuilt` check fails
+while they differ.
