@@ -1,10 +1,10 @@
 """The library's cells: slices drawn by their generators and the tiled test arrays."""
 from __future__ import annotations
 
-from .slices import dice_bit, plain_bit, tap_edge
+from .slices import dice_bit, plain_bit, read_port, tap_edge
 from .template import WORDLINES
 
-SLICES = {m.NAME: m for m in (dice_bit, plain_bit, tap_edge)}
+SLICES = {m.NAME: m for m in (dice_bit, plain_bit, tap_edge, read_port)}
 
 # The bit cells' port order of the column lines (their CDL and LEF).
 COLUMN_PORTS = ("WBLa", "WBLc", "WBLBb", "WBLBd", "RBL", "RBLB")
