@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# test_bench_read_port.py  function bench of rfs_read_port_1
+# ----------------------------------------------------------------------------
+"""The extracted read port on a column of extracted bit cells, at typ_1p20V_25C."""
+from conftest import ROOT, extracted
+
+from rfslices import spice
+
+BENCH = ROOT / "benches" / "read_port_function.sp"
+FOLDER = ROOT / "build" / "benches" / "read_port_function"
+CORNER = "typ_1p20V_25C"
+FIGURES = ("dout_read1_v", "dout_read0_v", "dout_read1b_v", "rbl_dout_rise_ps",
+           "rblb_dout_fall_ps", "rwl_dout_rise_ps", "rwl_dout_fall_ps",
+           "rbl_glitch_up_v", "rbl_glitch_dn_v", "glitch_up_mv", "glitch_dn_mv",
+           "dout_hiz_v", "dout_hiz_read_v", "re_dout_en_ps", "dout_en_v")
+
+
+def test_read_port_function():
+    extracted("rfs_dice_bit")
+    extracted("rfs_read_port_1")
+    corner = spice.corners()[CORNER]
+    f = spice.run_bench(BENCH, ["rfs_dice_bit", "rfs_read_port_1"], corner, FOLDER, want=FIGURES)
+    for name in FIGURES:
+        print(f"{CORNER} {name} = {f[name]:.4g}")
+    vdd = corner.vdd
+
+    # real reads of 1 and 0, and a read of 1 after the glitches
+    for name in ("dout_read1_v", "dout_read1b_v"):
+        assert f[name] > 0.9 * vdd, name
+    assert f["dout_read0_v"] < 0.1 * vdd
+
+    # each glitch really moves RBL past the middle; DOUT holds within 10% of VDD
+    assert f["rbl_glitch_up_v"] > 0.9 * vdd and f["rbl_glitch_dn_v"] < 0.1 * vdd
+    assert f["glitch_up_mv"] < 100 * vdd and f["glitch_dn_mv"] < 100 * vdd
+
+    # RE = 0: only the weak pull to VDD/2 sets DOUT, through a read of the other value
+    for name in ("dout_hiz_v", "dout_hiz_read_v"):
+        assert abs(f[name] - vdd / 2) < 0.1 * vdd, name
+    assert f["dout_en_v"] < 0.1 * vdd
