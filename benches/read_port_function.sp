@@ -59,17 +59,19 @@ vwbb  wblbb 0 pwl(0 {vdd} 1.4n {vdd} 1.45n 0 2.8n 0 2.85n {vdd})
 vwbd  wblbd 0 pwl(0 {vdd} 1.4n {vdd} 1.45n 0 2.8n 0 2.85n {vdd})
 
 * ----------------------------------------------------------------------------
-* Reads: word 1 at 3 ns, word 0 at 5.5, word 1 at 8, word 0 at 14, word 1 at 22.5
+* Reads: word 1 at 3 ns, word 0 at 5.5, word 1 at 8, word 0 at 14, word 1 at 22.5, word 0 at 28
 * ----------------------------------------------------------------------------
 vrw1  rwl1  0 pwl(0 0 3n 0 3.05n {vdd} 5n {vdd} 5.05n 0 8n 0 8.05n {vdd} 10n {vdd} 10.05n 0
 +                 22.5n 0 22.55n {vdd} 24.5n {vdd} 24.55n 0)
 vrb1  rwlb1 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0 10n 0 10.05n {vdd}
 +                 22.5n {vdd} 22.55n 0 24.5n 0 24.55n {vdd})
-vrw0  rwl0  0 pwl(0 0 5.5n 0 5.55n {vdd} 7.5n {vdd} 7.55n 0 14n 0 14.05n {vdd} 16n {vdd} 16.05n 0)
-vrb0  rwlb0 0 pwl(0 {vdd} 5.5n {vdd} 5.55n 0 7.5n 0 7.55n {vdd} 14n {vdd} 14.05n 0 16n 0 16.05n {vdd})
+vrw0  rwl0  0 pwl(0 0 5.5n 0 5.55n {vdd} 7.5n {vdd} 7.55n 0 14n 0 14.05n {vdd} 16n {vdd} 16.05n 0
++                 28n 0 28.05n {vdd} 30n {vdd} 30.05n 0)
+vrb0  rwlb0 0 pwl(0 {vdd} 5.5n {vdd} 5.55n 0 7.5n 0 7.55n {vdd} 14n {vdd} 14.05n 0 16n 0 16.05n {vdd}
++                 28n {vdd} 28.05n 0 30n 0 30.05n {vdd})
 
-* RE low from 20 ns to 25 ns
-vre   re 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 25n 0 25.05n {vdd})
+* RE low from 20 ns to 25 ns and from 27.5 ns to 30.5 ns
+vre   re 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 25n 0 25.05n {vdd} 27.5n {vdd} 27.55n 0 30.5n 0 30.55n {vdd})
 
 * ----------------------------------------------------------------------------
 * One-rail glitches on RBL between reads: up with DOUT = 0, down with DOUT = 1
@@ -77,7 +79,7 @@ vre   re 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 25n 0 25.05n {vdd})
 igup  0 RBL exp(0 {i_glitch} 11n 10p 11n 100p)
 igdn  RBL 0 exp(0 {i_glitch} 17n 10p 17n 100p)
 
-.tran 10p 27n
+.tran 10p 32n
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -109,11 +111,15 @@ igdn  RBL 0 exp(0 {i_glitch} 17n 10p 17n 100p)
 .meas tran dout_dn_min      min v(dout) from=16.9n to=19.9n
 .meas tran glitch_dn_mv     param='(dout_dn_before - dout_dn_min) * 1000'
 
-* RE = 0: DOUT left to the pull, also through a read of 0; then enabled again
+* RE = 0: DOUT left to the pull, also through a read of 0; then enabled again.
+* Enable times run from RE at VDD/2 until DOUT has left the pull's VDD/2 by 0.1 V.
 .meas tran dout_hiz_v       find v(dout) at=22.4n
 .meas tran dout_hiz_read_v  find v(dout) at=24.4n
 .meas tran t_dout_en        when v(dout)={vdd/2 - 0.1} fall=1 from=25n
 .meas tran re_dout_en_ps    param='(t_dout_en - 25.025n) * 1e12'
 .meas tran dout_en_v        find v(dout) at=26.9n
+.meas tran t_dout_en1       when v(dout)={vdd/2 + 0.1} rise=1 from=30.5n
+.meas tran re_dout_en1_ps   param='(t_dout_en1 - 30.525n) * 1e12'
+.meas tran dout_en1_v       find v(dout) at=31.9n
 
 .end

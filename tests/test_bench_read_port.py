@@ -12,7 +12,8 @@ CORNER = "typ_1p20V_25C"
 FIGURES = ("dout_read1_v", "dout_read0_v", "dout_read1b_v", "rbl_dout_rise_ps",
            "rblb_dout_fall_ps", "rwl_dout_rise_ps", "rwl_dout_fall_ps",
            "rbl_glitch_up_v", "rbl_glitch_dn_v", "glitch_up_mv", "glitch_dn_mv",
-           "dout_hiz_v", "dout_hiz_read_v", "re_dout_en_ps", "dout_en_v")
+           "dout_hiz_v", "dout_hiz_read_v", "re_dout_en_ps", "dout_en_v", "re_dout_en1_ps",
+           "dout_en1_v")
 
 
 def test_read_port_function():
@@ -36,4 +37,4 @@ def test_read_port_function():
     # RE = 0: only the weak pull to VDD/2 sets DOUT, through a read of the other value
     for name in ("dout_hiz_v", "dout_hiz_read_v"):
         assert abs(f[name] - vdd / 2) < 0.1 * vdd, name
-    assert f["dout_en_v"] < 0.1 * vdd
+    assert f["dout_en_v"] < 0.1 * vdd and f["dout_en1_v"] > 0.9 * vdd
