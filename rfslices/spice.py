@@ -133,9 +133,10 @@ def _run_in(work: Path, deck: str, want, timeout: int) -> dict:
 
 
 def run_bench(deck: Path | str, cells, corner: Corner, folder: Path | str, want=(),
-              timeout: int = 600) -> dict:
+              timeout: int = 600, extra=None) -> dict:
     """Runs a plain deck of benches/ that includes `corner.inc` and `CELL.spice` for each cell
-    it names; both are laid beside it in `folder`."""
+    it names; both are laid beside it in `folder`, with a copy of each `extra` file (a kit
+    netlist, by the name the deck includes)."""
     src = Path(deck)
     if not src.is_file():
         raise SpiceError(f"bench {src} does not exist")
@@ -143,6 +144,10 @@ def run_bench(deck: Path | str, cells, corner: Corner, folder: Path | str, want=
     files = {"corner.inc": header(corner)}
     for cell in cells:
         files[f"{cell}.spice"] = netlist(cell).read_text()
+    for name, path in (extra or {}).items():
+        if not Path(path).is_file():
+            raise SpiceError(f"{path} does not exist")
+        files[name] = Path(path).read_text()
     for name in files:
         if f".include {name}" not in text:
             raise SpiceError(f"{src.name} does not include {name}")

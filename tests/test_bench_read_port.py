@@ -38,3 +38,28 @@ def test_read_port_function():
     for name in ("dout_hiz_v", "dout_hiz_read_v"):
         assert abs(f[name] - vdd / 2) < 0.1 * vdd, name
     assert f["dout_en_v"] < 0.1 * vdd and f["dout_en1_v"] > 0.9 * vdd
+
+
+# ----------------------------------------------------------------------------
+# drive against the kit's sg13g2_ebufn_2
+# ----------------------------------------------------------------------------
+DRIVE = ROOT / "benches" / "read_port_drive.sp"
+EDGES = ("rise_10f", "fall_10f", "rise_50f", "fall_50f")
+
+
+def test_read_port_drive():
+    """DOUT's 20-80% edges (extracted netlist) beside ebufn_2's Z (the kit's schematic
+    netlist), read only from the kit."""
+    import os
+    extracted("rfs_read_port_1")
+    kit = (os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                        "spice", "sg13g2_stdcell.spice"))
+    want = [f"{who}_{e}" for who in ("rp", "eb") for e in EDGES]
+    f = spice.run_bench(DRIVE, ["rfs_read_port_1"], spice.corners()[CORNER],
+                        ROOT / "build" / "benches" / "read_port_drive", want=want,
+                        extra={"sg13g2_stdcell.spice": kit})
+    for e in EDGES:
+        print(f"{CORNER} {e}: rfs_read_port_1 {f['rp_' + e] * 1e12:.1f} ps, "
+              f"sg13g2_ebufn_2 {f['eb_' + e] * 1e12:.1f} ps")
+        # at least half of ebufn_2's drive
+        assert f["rp_" + e] < 2 * f["eb_" + e], e
