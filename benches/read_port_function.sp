@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * Stimulus parameters
 * ----------------------------------------------------------------------------
-* q_glitch: charge of each one-rail glitch, the SET study's double exponential
-* (10 ps rise, 100 ps fall); it is enough to flip the RBL holder.
+* q_glitch: charge of each one-rail glitch, a double-exponential current of 10 ps rise
+* and 100 ps fall; it is enough to flip the RBL holder.
 .param q_glitch = 100f
 .param i_glitch = {q_glitch / 90p}
 .param c_load   = 10f
