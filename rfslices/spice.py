@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -110,6 +111,12 @@ def run(deck: str, folder: Path | str, want=(), timeout: int = 600) -> dict:
     return _run_in(work, deck, want, timeout)
 
 
+def children_cpu() -> float:
+    """CPU seconds of this process's finished children; one run at a time a process."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def _run_in(work: Path, deck: str, want, timeout: int) -> dict:
     exe = shutil.which("ngspice")
     if exe is None:
@@ -120,16 +127,17 @@ def _run_in(work: Path, deck: str, want, timeout: int) -> dict:
     (work / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     t0 = time.monotonic()
+    cpu0 = children_cpu()
     try:
         proc = subprocess.run([exe, "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
                               timeout=timeout, env=env)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{work}: ngspice did not finish within {timeout} s") from exc
     finally:
-        # one thread a run, so its wall time is its core time
+        # folder, wall seconds, CPU seconds of the ngspice process (one thread)
         LEDGER.parent.mkdir(parents=True, exist_ok=True)
         with LEDGER.open("a") as ledger:
-            ledger.write(f"{work}\t{time.monotonic() - t0:.2f}\n")
+            ledger.write(f"{work}\t{time.monotonic() - t0:.2f}\t{children_cpu() - cpu0:.2f}\n")
     log = proc.stdout + proc.stderr
     (work / "run.log").write_text(log)
     if proc.returncode != 0:

@@ -43,7 +43,9 @@ def specify_lines(cell: libread.Cell) -> list:
             z1, z0 = e[("three_state_enable", "cell_rise")], e[("three_state_enable", "cell_fall")]
             off1 = e.get(("three_state_disable", "cell_fall"), z0)
             off0 = e.get(("three_state_disable", "cell_rise"), z1)
-            # (01, 10, 0z, z1, 1z, z0)
+            # (01, 10, 0z, z1, 1z, z0); a path delay cannot be negative in Verilog, while a
+            # disable through an enable gate at the output stack can end before its input's 50%
+            off0, off1 = max(off0, 0.0), max(off1, 0.0)
             lines.append(f"        ({rel} => {pin}) = ({z1:.3f}, {z0:.3f}, {off0:.3f}, {z1:.3f}, {off1:.3f}, {z0:.3f});")
         else:
             raise VerilogError(f"{cell.name}: {rel} -> {pin} has no delay table that a specify path takes")

@@ -22,9 +22,17 @@ LOADS_PF = (0.001, 0.0054, 0.0117, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 # The word-line driver's grids: its word line is about 45 fF (8 columns), so the loads reach
 # four times that; its inputs come from a predecoder's output stage, so slews stop at
 # 0.64 ns. Its output stages of four fingers settle in half the default time a pF.
-WL_SLEWS_NS = SLEWS_NS[:6]
-WL_LOADS_PF = (0.001, 0.0054, 0.0117, 0.0234, 0.045, 0.09, 0.18)
+WL_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408)
+WL_LOADS_PF = (0.001, 0.0117, 0.0234, 0.045, 0.09, 0.18)
 WL_SETTLE_NS_PER_PF = 8.0
+
+# The read port's DOUT follows RBL through the input inverters, the C-element and its keeper
+# stage, about 0.6 ns at typ_1p20V_25C, so its edges are given more time to settle.
+RP_SETTLE_NS = 0.9
+# Its inputs are the column's read lines, whose slowest edge (the PMOS read stacks into 16
+# words) is under 1.3 ns; DOUT drives the macro's pin, up to 0.3 pF.
+RP_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263)
+RP_LOADS_PF = (0.001, 0.0117, 0.0234, 0.045, 0.09, 0.18, 0.3)
 
 # seconds an edge is given to settle: a fixed part and one per pF of load
 SETTLE_NS = 0.3
@@ -218,7 +226,8 @@ SLICES = {c.name: c for c in (
                Pin("DOUT", "output", "RBL", three_state="!RE")),
          legal="RBL ^ RBLB",
          arcs=(Arc("RBL", "DOUT", sides=(_side(RE=1),), together=(("RBLB", False),)),
-               Arc("RE", "DOUT", "three_state", sides=(_side(RBL=0, RBLB=1), _side(RBL=1, RBLB=0))))),
+               Arc("RE", "DOUT", "three_state", sides=(_side(RBL=0, RBLB=1), _side(RBL=1, RBLB=0)))),
+         slews_ns=RP_SLEWS_NS, loads_pf=RP_LOADS_PF, settle_ns=RP_SETTLE_NS),
 )}
 
 CELLS = KIT | SLICES

@@ -224,7 +224,8 @@ def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: flo
         want += names
         way = "fall" if rising_on else "rise"
         threshold = header.threshold(f"input_threshold_pct_{way}")
-        # the output stage's current falls through the library's thresholds, as a share of its start
+        # the output stage's current falls through the library's thresholds, as a share of its
+        # start; the last crossing, because the enable's own edge kicks the current first
         away = "rise" if level == 0 else "fall"
         shares = {"tdis": header.threshold(f"output_threshold_pct_{away}"),
                   "tdhi": header.threshold(f"slew_upper_threshold_pct_{away}"),
@@ -233,7 +234,7 @@ def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: flo
                   f"meas tran idrv0_b{k} find i(vsense_{o}) at={t2:.6g}"]
         for name, share in shares.items():
             lines += [f"let i{name}_b{k} = idrv0_b{k} * {share:g}",
-                      f"meas tran {name}_b{k} when i(vsense_{o})=$&i{name}_b{k} cross=1 td={t2:.6g}"]
+                      f"meas tran {name}_b{k} when i(vsense_{o})=$&i{name}_b{k} cross=LAST td={t2:.6g}"]
             want.append(f"{name}_b{k}")
         for pin in moving:
             lines += [f"meas tran q{node(pin)}_b{k} integ i(v{node(pin)}) from={t2:.6g} to={stop:.6g}",

@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import concurrent.futures
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,13 +33,13 @@ class Job:
     folder: Path
     deck: decks.Deck
     figures: dict = field(default_factory=dict)
-    seconds: float = 0.0
+    seconds: float = 0.0            # CPU seconds of its ngspice run
 
 
 def _work(job: Job):
-    start = time.monotonic()
+    start = spice.children_cpu()
     figures = spice.run(job.deck.text, job.folder, job.deck.want)
-    return figures, time.monotonic() - start
+    return figures, spice.children_cpu() - start
 
 
 def _side_label(side: tuple) -> str:

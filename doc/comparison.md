@@ -35,3 +35,26 @@ The load is 45 fF. The figures at each corner are these.
 | fast_1p32V_m40C | delay, cell_fall (ps) | 86.4 | 121.5 |
 | fast_1p32V_m40C | internal energy of the arc, rise + fall (fJ) | 52.8 | 25.8 |
 | fast_1p32V_m40C | leakage, mean over states (nW) | 2.069 | 1.083 |
+
+## 3. rfs_read_port_1 and sg13g2_ebufn_2
+
+The kit's tri-state buffer of the same output stage class. It has no SET filter and no bus keepers; the arc compared is RBL -> DOUT against A -> Z.
+The load is 23.4 fF. The figures at each corner are these.
+
+| corner | figure | rfs_read_port_1 | sg13g2_ebufn_2 |
+|---|---|---|---|
+| typ_1p20V_25C | area (um2) | 61.69 | 18.14 |
+| typ_1p20V_25C | delay, cell_rise (ps) | 450.7 | 154.6 |
+| typ_1p20V_25C | delay, cell_fall (ps) | 398.6 | 136.5 |
+| typ_1p20V_25C | internal energy of the arc, rise + fall (fJ) | 62.8 | 18.1 |
+| typ_1p20V_25C | leakage, mean over states (nW) | 0.549 | 0.236 |
+| slow_1p08V_125C | area (um2) | 61.69 | 18.14 |
+| slow_1p08V_125C | delay, cell_rise (ps) | 668.1 | 226.8 |
+| slow_1p08V_125C | delay, cell_fall (ps) | 619.5 | 194.9 |
+| slow_1p08V_125C | internal energy of the arc, rise + fall (fJ) | 48.7 | 10.3 |
+| slow_1p08V_125C | leakage, mean over states (nW) | 1.671 | 0.932 |
+| fast_1p32V_m40C | area (um2) | 61.69 | 18.14 |
+| fast_1p32V_m40C | delay, cell_rise (ps) | 296.2 | 107.2 |
+| fast_1p32V_m40C | delay, cell_fall (ps) | 272.8 | 98.0 |
+| fast_1p32V_m40C | internal energy of the arc, rise + fall (fJ) | 78.7 | 24.4 |
+| fast_1p32V_m40C | leakage, mean over states (nW) | 1.425 | 0.524 |
