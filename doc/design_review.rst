@@ -38,7 +38,9 @@ an unsound figure, and medium where a figure measures the wrong thing.
      - high
      - RE reaches only the output stage of the read port; the read predecoders have EN tied
        high.
-     - open: brief:cell:rfs_read_port_1, brief:cell:rfs_predec24_1, brief:macro:function
+     - rfs_read_port_1: RE drives only its own inverter and the output stack (lvs against
+       the hand-written CDL), and the RE -> DOUT enable arcs pass signoff's arcs check at
+       every corner; open: brief:cell:rfs_predec24_1, brief:macro:function
    * - R3
      - One write line served both nodes of a same-value pair, so a strike on it pulled X1 and
        X3 down together in every word of the column.
@@ -80,7 +82,9 @@ an unsound figure, and medium where a figure measures the wrong thing.
      - high
      - The read port may be two rows high at the column pitch; the left block is sized by the
        clock gate and predecoders.
-     - open: brief:cell:rfs_read_port_1, brief:macro:rfs_rf16x8_dice
+     - rfs_read_port_1 is two rows at the column pitch (8.16 x 7.56 um) and passes drc, lvs
+       and abutment (rows of 7.56 um); rfs_wl_driver_1 is one row, 13.44 um wide; open for
+       the floorplan: brief:macro:rfs_rf16x8_dice
    * - S1
      - WE = 0, WCLK high: a strike on the latch node that holds WE pulses the one gated clock
        and writes the word at WA.
