@@ -123,7 +123,7 @@ extract: views
 
 # ---------------------------------------------------------------------------- tests
 test: $(VENV)/pytest-$(PYTEST_VERSION).stamp | tools
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -rP tests
 
 clean:
 	rm -rf build
