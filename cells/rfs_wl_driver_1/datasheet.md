@@ -65,6 +65,15 @@ The function bench benches/wl_driver_function.sp runs in `make test` on the extr
 at typ_1p20V_25C (tests/test_bench_wl_driver.py). It shows the selected word's lines high,
 every unselected combination low and RWLB = !RWL.
 
-The characteriser itself was compared with the kit on sg13g2_inv_1 (doc/characterisation.md).
+The characteriser was compared with the kit's own Liberty on the extracted sg13g2_inv_1 at
+typ_1p20V_25C, 96.6 ps input slew and 23.4 fF (tests/test_characterise.py,
+test_inverter_delay_near_the_kits, which prints both figures in `make test`). The comparison
+is given below.
+
+| table | characteriser | kit Liberty | difference |
+|---|---|---|---|
+| cell_fall | 103.01 ps | 117.85 ps | -12.6% |
+| cell_rise | 115.44 ps | 127.38 ps | -9.4% |
+
 Not characterised: internal power of an input edge that switches no output, slews above
 640.8 ps, and loads above 180 fF.

@@ -121,6 +121,16 @@ The DOUT capacitance with the driver off is checked against a second method, an 
 mid-rail (benches/read_port_dout_cap.sp, tests/test_read_port_capacitance.py), within a band of
 0.7 to 1.4.
 
+The characteriser was compared with the kit's own Liberty on the extracted sg13g2_inv_1 at
+typ_1p20V_25C, 96.6 ps input slew and 23.4 fF (tests/test_characterise.py,
+test_inverter_delay_near_the_kits, which prints both figures in `make test`). The comparison
+is given below.
+
+| table | characteriser | kit Liberty | difference |
+|---|---|---|---|
+| cell_fall | 103.01 ps | 117.85 ps | -12.6% |
+| cell_rise | 115.44 ps | 127.38 ps | -9.4% |
+
 Not characterised: the holding states (RBL = RBLB), the bus holders' strength against a
 strike (the SET study covers the bit cells), the slow and fast corners of the function bench,
 slews above 1.263 ns and loads above 0.3 pF.
