@@ -127,3 +127,23 @@ test: $(VENV)/pytest-$(PYTEST_VERSION).stamp | tools
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------- demonstration block
+# ORFS places and routes every row cell beside kit logic (block/config.mk); signoff's
+# `routed` check reads build/block/6_final.odb and 6_final.gds.
+BLOCK_CELLS := rfs_dice_bit rfs_plain_bit rfs_tap_edge rfs_wl_driver_1 rfs_read_port_1
+BLOCK_VIEWS := $(BLOCK_CELLS:%=lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) $(wildcard lib/*/rfslices.lib)
+BLOCK_CORES ?= $(shell nproc)
+
+.PHONY: block
+block: build/block/6_final.gds
+
+build/block-plan/storage.tcl: $(wildcard rfslices/block/*.py) rfslices/taps.py rfslices/tiler.py template.toml block/rfs_block.v $(BLOCK_CELLS:%=lef/%.lef)
+	$(PYTHON) -m rfslices.block plan --out $@
+
+build/block-plan/row_cells.v: $(wildcard rfslices/block/*.py) $(BLOCK_CELLS:%=lef/%.lef) $(wildcard lib/*/rfslices.lib)
+	$(PYTHON) -m rfslices.block stubs --out $@
+
+build/block/6_final.gds build/block/6_final.odb &: build/block-plan/storage.tcl build/block-plan/row_cells.v $(BLOCK_VIEWS) $(wildcard block/*)
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set (the ORFS flow folder)"; exit 1; }
+	block/flow.sh $(BLOCK_CORES)
