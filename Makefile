@@ -115,7 +115,7 @@ update-views: views
 doc: build/doc/template.md build/doc/comparison.md
 
 # ---------------------------------------------------------------------------- sign-off
-signoff: views
+signoff: views block
 	$(SIGNOFF) run $(CONFIG)
 
 extract: views
@@ -146,4 +146,4 @@ build/block-plan/row_cells.v: $(wildcard rfslices/block/*.py) $(BLOCK_CELLS:%=le
 
 build/block/6_final.gds build/block/6_final.odb &: build/block-plan/storage.tcl build/block-plan/row_cells.v $(BLOCK_VIEWS) $(wildcard block/*)
 	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set (the ORFS flow folder)"; exit 1; }
-	block/flow.sh $(BLOCK_CORES)
+	PYTHON=$(PYTHON) block/flow.sh $(BLOCK_CORES)

@@ -34,4 +34,13 @@ for stage in synth floorplan place cts route finish; do
     fi
     printf '%s\t%d\t%s\n' "$stage" $((SECONDS - t0)) "$cores" >> "$times"
     echo "block: $stage $((SECONDS - t0)) s"
+
+    # Signoff's early tap rule has no bar on ihp-sg13g2, whose own cells are self-tied, so
+    # the tapless bit cells' reach to rfs_tap_edge is measured here on the placed rows.
+    if [ "$stage" = place ]; then
+        printf 'read_db %s\nwrite_def %s\n' "$out/3_place.odb" "$out/3_place.def" > "$out/write_def.tcl"
+        openroad -exit -no_splash "$out/write_def.tcl" > "$out/logs/write_def.txt" 2>&1 ||
+            { echo "block: 3_place.def not written; log $out/logs/write_def.txt" >&2; exit 1; }
+        "${PYTHON:-python3}" -m rfslices.block taps "$out/3_place.def" | tee "$out/taps.txt" || exit 1
+    fi
 done
