@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import shlex
 import sys
@@ -38,11 +39,15 @@ def main(argv=None) -> int:
         results, jobs, header, corner = run.characterise(args.cells, name, args.jobs)
         out = Path(args.out.replace("{corner}", name))
         liberty.write(out, header, corner, args.library.replace("{corner}", name), results, command)
+        # bench figures beside the Liberty, for the datasheets
+        figures = {c.name: {"folder": c.folder, "runs": c.runs, "figures": c.figures} for c in results if c.figures}
+        if figures:
+            out.with_suffix(".figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
         for cell in args.cells:
             mine = [j for j in jobs if j.cell == cell]
             seconds = sum(j.seconds for j in mine)
-            print(f"{cell} at {name}: {len(mine)} ngspice runs, {seconds:.1f} core-s")
-        total_runs += len(jobs)
+            print(f"{cell} at {name}: {sum(j.runs for j in mine)} ngspice runs, {seconds:.1f} core-s")
+        total_runs += sum(j.runs for j in jobs)
         total_seconds += sum(j.seconds for j in jobs)
         print(f"wrote {out}")
     print(f"total: {total_runs} ngspice runs, {total_seconds:.1f} core-s ({total_seconds / 60:.2f} core-min)")

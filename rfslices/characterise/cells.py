@@ -30,6 +30,15 @@ WL_SETTLE_NS_PER_PF = 8.0
 SETTLE_NS = 0.3
 SETTLE_NS_PER_PF = 16.0
 
+# The bit cells' grids: RWL comes from the word-line driver, whose slew into a word line
+# stays under 0.11 ns at every corner, so slews stop at 0.174 ns; the loads reach just past a
+# 16-word read bit line (about 55 fF, the column runs). The read stacks' rise is slow, so an
+# edge is given more time to settle.
+BIT_SLEWS_NS = SLEWS_NS[:4]
+BIT_LOADS_PF = (0.001, 0.0054, 0.0117, 0.0234, 0.039, 0.065)
+BIT_SETTLE_NS = 0.4
+BIT_SETTLE_NS_PER_PF = 55.0
+
 
 class DescriptionError(ValueError):
     """A cell description that cannot be characterised as written."""
@@ -57,11 +66,28 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Latch:
+    """A level-sensitive storage cell: Liberty's latch (IQ, IQN) group and its write lines."""
+    enable: str                     # write enable, active high
+    data: str                       # Liberty data_in
+    lines: tuple                    # ((pin, same as data), ...): every write line, data included
+    nodes: tuple                    # ((netlist node, level with IQ = 1), ...)
+    through: tuple = ()             # write lines that only pass through the cell
+
+    @property
+    def constrained(self) -> list:
+        """Write lines with setup and hold to the enable's fall."""
+        return [p for p, _ in self.lines if p not in self.through]
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     pins: tuple
     arcs: tuple
     legal: str = ""
+    latch: Latch | None = None
+    footprint: str = ""             # a cell with no logic: Liberty's cell_footprint, no arcs
     slews_ns: tuple = SLEWS_NS
     loads_pf: tuple = LOADS_PF
     settle_ns: float = SETTLE_NS
@@ -85,7 +111,7 @@ class Cell:
 
 # ---------------------------------------------------------------------------- arc logic
 def levels_of(arc: Arc, side: tuple, related: int) -> dict:
-    """Every input's level with the related pin at `related`."""
+    """Every input's level with the related pin at `related`; a latch's side also sets IQ."""
     out = dict(side)
     out[arc.related] = related
     for name, same in arc.together:
@@ -98,6 +124,8 @@ def output_level(cell: Cell, pin: str, levels: dict):
     p = cell.pin(pin)
     if p.three_state and logic.evaluate(p.three_state, levels):
         return "z"
+    if "IQ" in levels:
+        levels = levels | {"IQN": 1 - levels["IQ"]}
     return logic.evaluate(p.function, levels)
 
 
@@ -123,18 +151,56 @@ def sense(cell: Cell, arc: Arc) -> str:
     return found.pop()
 
 
+def latch_sides(cell: Cell, related: str, together: tuple) -> tuple:
+    """Every legal side state of a latch's arc: the inputs that do not move, and the stored
+    value IQ, which follows the data while the enable is high."""
+    moving = {related, *(n for n, _ in together)}
+    probe = Arc(related, "", together=together)
+    out = []
+    for levels in logic.states([p for p in cell.inputs if p not in moving]):
+        side = tuple(levels.items())
+        if cell.legal and not all(logic.evaluate(cell.legal, levels_of(probe, side, v)) for v in (0, 1)):
+            continue
+        for stored in (0, 1):
+            if not levels[cell.latch.enable] or stored == levels[cell.latch.data]:
+                out.append(side + (("IQ", stored),))
+    return tuple(out)
+
+
+def _check_latch(cell: Cell) -> None:
+    latch = cell.latch
+    lines = [p for p, _ in latch.lines]
+    for name in (latch.enable, latch.data, *lines):
+        if name not in cell.inputs:
+            raise DescriptionError(f"{cell.name}: the latch names {name}, which is no input")
+    if latch.data not in lines:
+        raise DescriptionError(f"{cell.name}: the latch's data {latch.data} is not among its write lines")
+    if set(latch.through) - set(lines) or latch.data in latch.through:
+        raise DescriptionError(f"{cell.name}: a pass-through line must be a write line other than the data")
+    if not latch.nodes:
+        raise DescriptionError(f"{cell.name}: the latch names no storage node")
+
+
 def check(cell: Cell) -> Cell:
     """Raises DescriptionError on a description that cannot be run; returns the cell."""
     names = [p.name for p in cell.pins]
     if len(set(names)) != len(names):
         raise DescriptionError(f"{cell.name}: a pin is named twice")
+    if cell.footprint:
+        if cell.arcs or cell.latch or cell.pins:
+            raise DescriptionError(f"{cell.name}: a cell with no logic has no pin, arc or latch")
+        return cell
+    state = set()
+    if cell.latch:
+        _check_latch(cell)
+        state = {"IQ", "IQN"}
     for p in cell.pins:
         if p.direction not in ("input", "output"):
             raise DescriptionError(f"{cell.name} {p.name}: direction {p.direction!r} is neither input nor output")
         if p.direction == "output" and not p.function:
             raise DescriptionError(f"{cell.name} {p.name}: an output needs its function")
         for text in filter(None, (p.function, p.three_state)):
-            unknown = logic.names(text) - set(cell.inputs)
+            unknown = logic.names(text) - set(cell.inputs) - (state if text == p.function else set())
             if unknown:
                 raise DescriptionError(f"{cell.name} {p.name}: {text!r} names {', '.join(sorted(unknown))}, no input")
     if cell.legal and logic.names(cell.legal) - set(cell.inputs):
@@ -153,8 +219,13 @@ def check(cell: Cell) -> Cell:
             raise DescriptionError(f"{cell.name} {arc.name}: kind {arc.kind!r} is not characterised")
         moving = {arc.related, *(n for n, _ in arc.together)}
         for side in arc.sides:
-            if set(dict(side)) | moving != set(cell.inputs) or set(dict(side)) & moving:
+            given = set(dict(side)) - ({"IQ"} if cell.latch else set())
+            if given | moving != set(cell.inputs) or given & moving:
                 raise DescriptionError(f"{cell.name} {arc.name}: side state {dict(side)} must set every other input")
+            if cell.latch and "IQ" not in dict(side):
+                raise DescriptionError(f"{cell.name} {arc.name}: side state {dict(side)} must set the stored value IQ")
+            if cell.latch and dict(side).get(cell.latch.enable) and dict(side)["IQ"] != dict(side).get(cell.latch.data):
+                raise DescriptionError(f"{cell.name} {arc.name}: with {cell.latch.enable} high, IQ is {cell.latch.data}")
             for level in (0, 1):
                 levels = levels_of(arc, side, level)
                 if cell.legal and not logic.evaluate(cell.legal, levels):
@@ -221,7 +292,36 @@ SLICES = {c.name: c for c in (
                Arc("RE", "DOUT", "three_state", sides=(_side(RBL=0, RBLB=1), _side(RBL=1, RBLB=0))))),
 )}
 
-CELLS = KIT | SLICES
+# ---------------------------------------------------------------------------- bit cells
+# The write driver makes WBLa = WBLc and WBLBb = WBLBd = !WBLa, and the word-line driver
+# RWLB = !RWL, so no other input state is characterised.
+BIT_LEGAL = "!(WBLa ^ WBLc) & (WBLa ^ WBLBb) & !(WBLBb ^ WBLBd) & (RWL ^ RWLB)"
+BIT_LINES = (("WBLa", True), ("WBLc", True), ("WBLBb", False), ("WBLBd", False))
+BIT_PINS = ("WWL", "RWL", "RWLB", "WBLa", "WBLc", "WBLBb", "WBLBd")
+
+
+def _bit(name: str, nodes: tuple, through: tuple = ()) -> Cell:
+    latch = Latch("WWL", "WBLa", BIT_LINES, nodes, through)
+    pins = tuple(Pin(p, "input") for p in BIT_PINS) + (
+        Pin("RBL", "output", "IQ", three_state="!RWL"), Pin("RBLB", "output", "IQN", three_state="!RWL"))
+    probe = Cell(name, pins, (), BIT_LEGAL, latch)
+    # One side state for each stored value, the write lines opposite to it: the enable delays
+    # of all six legal side states lay within 1% of each other at typ_1p20V_25C (slew 96.6 ps,
+    # loads to 23.4 fF).
+    sides = tuple(s for s in latch_sides(probe, "RWL", (("RWLB", False),))
+                  if dict(s)["WWL"] == 0 and dict(s)["WBLa"] != dict(s)["IQ"])
+    arcs = tuple(Arc("RWL", out, "three_state", sides=sides, together=(("RWLB", False),)) for out in ("RBL", "RBLB"))
+    return Cell(name, pins, arcs, BIT_LEGAL, latch, slews_ns=BIT_SLEWS_NS, loads_pf=BIT_LOADS_PF,
+                settle_ns=BIT_SETTLE_NS, settle_ns_per_pf=BIT_SETTLE_NS_PER_PF)
+
+
+BITS = {c.name: c for c in (
+    _bit("rfs_dice_bit", (("x1", 1), ("x2", 0), ("x3", 1), ("x4", 0))),
+    _bit("rfs_plain_bit", (("q", 1), ("qb", 0)), through=("WBLc", "WBLBd")),
+    Cell("rfs_tap_edge", pins=(), arcs=(), footprint="tap"),
+)}
+
+CELLS = KIT | SLICES | BITS
 
 
 def lookup(name: str) -> Cell:

@@ -52,6 +52,13 @@ def ports(netlist: Path, cell: str) -> list:
     return m.group(1).replace("\n+", " ").split()
 
 
+def stored(cell: described.Cell, levels: dict, vdd: float) -> list:
+    """.ic lines that start a latch's storage nodes at the side state's value IQ."""
+    if not cell.latch or "IQ" not in levels:
+        return []
+    return [f".ic v(xdut.{n})={(level if levels['IQ'] else 1 - level) * vdd:g}" for n, level in cell.latch.nodes]
+
+
 def _frame(cell: described.Cell, corner, netlist: Path, title: str, drive=()) -> list:
     """Title, banner, models, netlist, supplies and the cell; outputs go through a sense source."""
     pins = {p.name for p in cell.pins}
@@ -180,17 +187,18 @@ def delay(cell, corner, header, netlist: Path, related: str, together: tuple, si
 
 
 # ---------------------------------------------------------------------------- three-state runs
-def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: float) -> Deck:
+def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: float, outputs=None) -> Deck:
     """Enable from the other rail, then disable against a 10 kOhm pull, once for each load. The
-    disable delay and transition are those of the output stage's current, which the pull sets up."""
-    vdd, out = corner.vdd, arc.pin
-    o = node(out)
+    disable delay and transition are those of the output stage's current, which the pull sets up.
+    Outputs that the same pin enables (a bit cell's RBL and RBLB) share the run."""
+    vdd = corner.vdd
+    outputs = list(outputs or [arc.pin])
     on = described.enabling_level(cell, arc, side)
     before, after = described.levels_of(arc, side, 1 - on), described.levels_of(arc, side, on)
-    level = described.output_level(cell, out, after)
-    other = (1 - level) * vdd
+    levels = {out: described.output_level(cell, out, after) for out in outputs}
     rising_on = on == 1
-    lines = _frame(cell, corner, netlist, f"{cell.name} {arc.related} enable and disable, slew {slew * 1e12:.4g} ps")
+    title = f"{cell.name} {arc.related} enable and disable, slew {slew * 1e12:.4g} ps"
+    lines = _frame(cell, corner, netlist, title) + stored(cell, before, vdd)
     moving = [arc.related, *(n for n, _ in arc.together)]
     for pin in cell.inputs:
         if pin not in moving:
@@ -198,12 +206,14 @@ def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: flo
         else:
             lines.append(f"v{node(pin)} {node(pin)} 0 pwl(0 {before[pin] * vdd:g})")
     lines += [f"cload_{node(p)} {node(p)} 0 1f" for p in cell.outputs]
-    lines += [f"bpull_{o} {o} 0 i=v(gpull_{o})*(v({o})-{other:g})",
-              f"vgpull_{o} gpull_{o} 0 pwl(0 {HOLD_S:g})",
-              ".control"]
+    for out in outputs:
+        o = node(out)
+        lines += [f"bpull_{o} {o} 0 i=v(gpull_{o})*(v({o})-{(1 - levels[out]) * vdd:g})",
+                  f"vgpull_{o} gpull_{o} 0 pwl(0 {HOLD_S:g})"]
+    lines.append(".control")
     want, plan = [], {"loads": [], "edges": []}
     t_on, t_off = ramp(slew, header, rising_on), ramp(slew, header, not rising_on)
-    direction = "rise" if level == 1 else "fall"
+    directions = {out: "rise" if levels[out] == 1 else "fall" for out in outputs}
     for k, load in enumerate(cell.loads_pf):
         c = load * 1e-12
         wait = settle(cell, c)
@@ -213,39 +223,42 @@ def three_state(cell, corner, header, netlist: Path, arc, side: tuple, slew: flo
         stop = t2 + t_off + DISABLE_WINDOW
         pull = [(0, HOLD_S), (t1 - RELEASE / 2, HOLD_S), (t1 - RELEASE / 5, 0), (t_pull, 0),
                 (t_pull + 20e-12, DISABLE_S), (stop + 1e-9, DISABLE_S)]
-        lines.append(f"alter @vgpull_{o}[pwl] = [ {_pwl(pull)} ]")
+        lines += [f"alter @vgpull_{node(out)}[pwl] = [ {_pwl(pull)} ]" for out in outputs]
         for pin in moving:
             a, b = before[pin] * vdd, after[pin] * vdd
             lines.append(f"alter @v{node(pin)}[pwl] = [ {_pwl([(0, a), (t1, a), (t1 + t_on, b), (t2, b), (t2 + t_off, a), (stop + 1e-9, a)])} ]")
         lines += [f"alter cload_{node(p)} = {c:.6g}" for p in cell.outputs]
         lines.append(_tran(min(t_on, t_off), stop, c))
-        more, names = _edge_measures("a", k, arc.related, rising_on, t1, t_pull, vdd, header, {out: direction}, moving)
+        more, names = _edge_measures("a", k, arc.related, rising_on, t1, t_pull, vdd, header, directions, moving)
         lines += more
         want += names
         way = "fall" if rising_on else "rise"
         threshold = header.threshold(f"input_threshold_pct_{way}")
-        # the output stage's current falls through the library's thresholds, as a share of its start
-        away = "rise" if level == 0 else "fall"
-        shares = {"tdis": header.threshold(f"output_threshold_pct_{away}"),
-                  "tdhi": header.threshold(f"slew_upper_threshold_pct_{away}"),
-                  "tdlo": header.threshold(f"slew_lower_threshold_pct_{away}")}
-        lines += [f"meas tran tin_b{k} when v({node(arc.related)})={threshold * vdd:.6g} {way}=1 td={t2:.6g}",
-                  f"meas tran idrv0_b{k} find i(vsense_{o}) at={t2:.6g}"]
-        for name, share in shares.items():
-            lines += [f"let i{name}_b{k} = idrv0_b{k} * {share:g}",
-                      f"meas tran {name}_b{k} when i(vsense_{o})=$&i{name}_b{k} cross=1 td={t2:.6g}"]
-            want.append(f"{name}_b{k}")
+        lines.append(f"meas tran tin_b{k} when v({node(arc.related)})={threshold * vdd:.6g} {way}=1 td={t2:.6g}")
+        for out in outputs:
+            o = node(out)
+            # the output stage's current falls through the library's thresholds, as a share of its start
+            away = "rise" if levels[out] == 0 else "fall"
+            shares = {"tdis": header.threshold(f"output_threshold_pct_{away}"),
+                      "tdhi": header.threshold(f"slew_upper_threshold_pct_{away}"),
+                      "tdlo": header.threshold(f"slew_lower_threshold_pct_{away}")}
+            lines.append(f"meas tran idrv0_{o}_b{k} find i(vsense_{o}) at={t2:.6g}")
+            for name, share in shares.items():
+                lines += [f"let i{name}_{o}_b{k} = idrv0_{o}_b{k} * {share:g}",
+                          f"meas tran {name}_{o}_b{k} when i(vsense_{o})=$&i{name}_{o}_b{k} cross=1 td={t2:.6g}"]
+                want.append(f"{name}_{o}_b{k}")
+            want.append(f"idrv0_{o}_b{k}")
         for pin in moving:
             lines += [f"meas tran q{node(pin)}_b{k} integ i(v{node(pin)}) from={t2:.6g} to={stop:.6g}",
                       f"meas tran i{node(pin)}_b{k} find i(v{node(pin)}) at={stop:.6g}"]
             want += [f"q{node(pin)}_b{k}", f"i{node(pin)}_b{k}"]
-        want += [f"tin_b{k}", f"idrv0_b{k}"]
+        want.append(f"tin_b{k}")
         plan["loads"].append(c)
-        plan["edges"].append([{"tag": "a", "rising": rising_on, "start": t1, "end": t_pull, "outputs": {out: direction}},
+        plan["edges"].append([{"tag": "a", "rising": rising_on, "start": t1, "end": t_pull, "outputs": directions},
                               {"tag": "b", "rising": not rising_on, "start": t2, "end": stop, "outputs": {}}])
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
-    plan |= {"moving": moving, "related": arc.related, "vdd": vdd, "level": level, "low": before, "high": after}
+    plan |= {"moving": moving, "related": arc.related, "vdd": vdd, "levels": levels, "low": before, "high": after}
     return Deck("\n".join(lines), want, plan)
 
 
@@ -255,7 +268,11 @@ def output_capacitance(cell, corner, header, netlist: Path, arc) -> Deck:
     vdd, o = corner.vdd, node(arc.pin)
     lines = _frame(cell, corner, netlist, f"{cell.name} {arc.pin} capacitance, driver off")
     off = {side: described.levels_of(arc, side, 1 - described.enabling_level(cell, arc, side)) for side in arc.sides}
-    first = off[arc.sides[0]]
+    # a latch's stored value moves no input, so one state of each other input is enough
+    if cell.latch:
+        off = {s: levels for s, levels in off.items() if levels["IQ"] == 0}
+    first = next(iter(off.values()))
+    lines += stored(cell, first, vdd)
     lines += [f"v{node(p)} {node(p)} 0 dc {first[p] * vdd:g}" for p in cell.inputs]
     t1, wait = START, 1e-9
     t2 = t1 + PINCAP_RAMP + wait
@@ -263,7 +280,7 @@ def output_capacitance(cell, corner, header, netlist: Path, arc) -> Deck:
     lines += [f"vdrive_{o} {o} 0 pwl({_pwl([(0, 0), (t1, 0), (t1 + PINCAP_RAMP, vdd), (t2, vdd), (t2 + PINCAP_RAMP, 0), (stop + 1e-9, 0)])})",
               ".control"]
     want = []
-    for k, side in enumerate(arc.sides):
+    for k, side in enumerate(off):
         lines += [f"alter v{node(p)} dc = {off[side][p] * vdd:g}" for p in cell.inputs]
         lines.append(_tran(PINCAP_RAMP, stop, 0.0))
         for tag, start, end in (("r", t1, t2), ("f", t2, stop)):
@@ -272,25 +289,45 @@ def output_capacitance(cell, corner, header, netlist: Path, arc) -> Deck:
             want += [f"qout_{tag}{k}", f"iout_{tag}{k}"]
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
-    return Deck("\n".join(lines), want, {"sides": len(arc.sides), "vdd": vdd,
+    return Deck("\n".join(lines), want, {"sides": len(off), "vdd": vdd,
                                          "windows": {"r": t2 - t1, "f": stop - t2}})
 
 
 # ---------------------------------------------------------------------------- leakage
-def leakage(cell, corner, netlist: Path) -> Deck:
+# A latch's state is set by .ic, which only a transient honours, so its leakage is read at the
+# end of a short transient in each input state.
+LATCH_LEAK_STOP = 2e-9
+
+
+def leakage(cell, corner, netlist: Path, value=None) -> Deck:
     """DC power in each legal input state: from every source (the Liberty figure, which takes in
-    the inputs' gate current as the kit's does) and from the supply alone (for the energy runs)."""
+    the inputs' gate current as the kit's does) and from the supply alone (for the energy runs).
+    A latch is run once for each stored value, in the states where its enable lets it hold it."""
     vdd = corner.vdd
     states = logic.states(cell.inputs, cell.legal)
-    lines = _frame(cell, corner, netlist, f"{cell.name} leakage, {len(states)} states")
+    title = f"{cell.name} leakage, {len(states)} states"
+    if cell.latch:
+        states = [s | {"IQ": value} for s in states if not s[cell.latch.enable] or s[cell.latch.data] == value]
+        title += f", IQ = {value}"
+    lines = _frame(cell, corner, netlist, title)
+    if cell.latch:
+        lines += stored(cell, {"IQ": value}, vdd)
     lines += [f"v{node(p)} {node(p)} 0 dc 0" for p in cell.inputs]
     lines += [".control"]
     want = []
     for k, state in enumerate(states):
         lines += [f"alter v{node(p)} dc = {state[p] * vdd:g}" for p in cell.inputs]
         inputs = " ".join(f"- {state[p] * vdd:g} * i(v{node(p)})" for p in cell.inputs)
-        lines += ["op", f"let leakvdd{k} = -{vdd:g} * i(vvdd)", f"let leak{k} = leakvdd{k} {inputs}",
-                  f"print leakvdd{k}", f"print leak{k}"]
+        if cell.latch:
+            lines += [f"tran {LATCH_LEAK_STOP / 200:.4g} {LATCH_LEAK_STOP:.4g}",
+                      f"let leakvdd{k} = -{vdd:g} * i(vvdd)[length(time) - 1]",
+                      f"let leak{k} = leakvdd{k} " + " ".join(
+                          f"- {state[p] * vdd:g} * i(v{node(p)})[length(time) - 1]" for p in cell.inputs)]
+        else:
+            lines += ["op", f"let leakvdd{k} = -{vdd:g} * i(vvdd)", f"let leak{k} = leakvdd{k} {inputs}"]
+        lines += [f"print leakvdd{k}", f"print leak{k}"]
+        if cell.latch:
+            lines.append("destroy all")
         want += [f"leakvdd{k}", f"leak{k}"]
     lines += ["quit", ".endc", ".end", ""]
     return Deck("\n".join(lines), want, {"states": states})

@@ -127,10 +127,12 @@ def write(path: Path, header: Header, corner, library: str, cells: list, command
             "  }",
             f"  default_operating_conditions : {corner.name};"]
     templates = {}
-    for cell in cells:
+    for cell in (c for c in cells if not getattr(c, "footprint", "")):
         key = (tuple(cell.slews), tuple(cell.loads))
         if key not in templates:
-            templates[key] = f"rfs_{len(cell.slews)}x{len(cell.loads)}_{len(templates) + 1}"
+            # numbered within its shape, so a cell's template keeps its name as others join
+            shape = f"rfs_{len(cell.slews)}x{len(cell.loads)}"
+            templates[key] = f"{shape}_{sum(1 for v in templates.values() if v.startswith(shape + '_')) + 1}"
             for kind, name in (("lu_table_template", "delay"), ("power_lut_template", "energy")):
                 variable = "input_net_transition" if name == "delay" else "input_transition_time"
                 out += [f"  {kind} ({templates[key]}_{name}) {{",
@@ -140,7 +142,7 @@ def write(path: Path, header: Header, corner, library: str, cells: list, command
                         f'    index_2 ("{_row(cell.loads, 1e-12)}");',
                         "  }"]
     for cell in cells:
-        template = templates[(tuple(cell.slews), tuple(cell.loads))]
+        template = templates.get((tuple(cell.slews), tuple(cell.loads)), "")
         out += _cell(cell, template, time, cap, leak, energy)
     out.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -148,7 +150,28 @@ def write(path: Path, header: Header, corner, library: str, cells: list, command
     return path
 
 
+def _scalar(kind: str, value: float, scale: float, pad: str) -> list:
+    return [f"{pad}{kind} (scalar) {{", f'{pad}  values ("{value / scale:.6g}");', f"{pad}}}"]
+
+
+def _footprint(cell) -> list:
+    """A cell with no logic, as the kit writes its fill cells, with its rails."""
+    return [f"  /* {cell.name}: no logic, so no ngspice run; its ports other than the rails are wires */",
+            f"  cell ({cell.name}) {{",
+            f"    area : {cell.area:.6g};",
+            f'    cell_footprint : "{cell.footprint}";',
+            "    cell_leakage_power : 0;",
+            "    dont_touch : true;",
+            "    dont_use : true;",
+            "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+            "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
+            "  }"]
+
+
 def _cell(cell, template: str, time: float, cap: float, leak: float, energy: float) -> list:
+    if getattr(cell, "footprint", ""):
+        return _footprint(cell)
+    latch = getattr(cell, "latch", None)
     out = [f"  /* {cell.name}: {cell.runs} ngspice runs under {cell.folder} */",
            f"  cell ({cell.name}) {{",
            f"    area : {cell.area:.6g};",
@@ -156,8 +179,12 @@ def _cell(cell, template: str, time: float, cap: float, leak: float, energy: flo
     for state, watts in cell.leakage:
         out += ["    leakage_power () {", f"      value : {watts / leak:.6g};", f'      when : "{state}";', "    }"]
     for pin in cell.pins:
+        if latch and pin.name in latch.through:
+            out.append(f"    /* {pin.name} passes through the cell on its track and reaches no device */")
         out.append(f"    pin ({pin.name}) {{")
         out.append(f"      direction : {pin.direction};")
+        if latch and pin.name == latch.enable:
+            out.append("      clock : true;")
         if pin.function:
             out.append(f'      function : "{pin.function}";')
         if pin.three_state:
@@ -169,6 +196,11 @@ def _cell(cell, template: str, time: float, cap: float, leak: float, energy: flo
                     f"      fall_capacitance : {fall / cap:.6g};"]
         if pin.direction == "output":
             out.append(f"      max_capacitance : {cell.loads[-1] / cap:.6g};")
+        for related, kind, values in getattr(cell, "constraints", {}).get(pin.name, []):
+            out += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+            for name, value in values.items():
+                out += _scalar(name, value, time, "        ")
+            out.append("      }")
         for arc in cell.timing.get(pin.name, []):
             out += ["      timing () {", f'        related_pin : "{arc.related}";',
                     f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
@@ -181,5 +213,7 @@ def _cell(cell, template: str, time: float, cap: float, leak: float, energy: flo
                 out += _table(kind, f"{template}_energy", cell.slews, cell.loads, values, energy, "        ")
             out.append("      }")
         out.append("    }")
+    if latch:
+        out += ["    latch (IQ, IQN) {", f'      enable : "{latch.enable}";', f'      data_in : "{latch.data}";', "    }"]
     out.append("  }")
     return out

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import spice
 from . import cells as described
-from . import decks, liberty, logic, tables
+from . import column, decks, liberty, logic, tables, write
 
 ROOT = spice.ROOT
 BUILD = ROOT / "build" / "characterise"
@@ -35,12 +35,15 @@ class Job:
     deck: decks.Deck
     figures: dict = field(default_factory=dict)
     seconds: float = 0.0
+    runs: int = 1                   # ngspice runs; a write search makes several
 
 
 def _work(job: Job):
     start = time.monotonic()
-    figures = spice.run(job.deck.text, job.folder, job.deck.want)
-    return figures, time.monotonic() - start
+    if isinstance(job.deck, decks.Deck):
+        return spice.run(job.deck.text, job.folder, job.deck.want), time.monotonic() - start, 1
+    figures = job.deck.run(job.folder)
+    return figures, time.monotonic() - start, job.deck.runs
 
 
 def _side_label(side: tuple) -> str:
@@ -64,18 +67,31 @@ def jobs_for(cell: described.Cell, corner, header, netlist: Path) -> list:
             deck = decks.delay(cell, corner, header, netlist, related, together, side, outputs, slew)
             out.append(Job(cell.name, "delay", (related, together, side, j), folder, deck))
 
+    # three-state outputs that one pin enables share its runs
+    enabled = {}
     for arc in cell.arcs:
-        if arc.kind != "three_state":
-            continue
-        for side in arc.sides:
-            for j, slew in enumerate(slews):
-                folder = base / f"{arc.related}-{arc.pin}" / _side_label(side) / f"slew{j}"
-                deck = decks.three_state(cell, corner, header, netlist, arc, side, slew)
-                out.append(Job(cell.name, "three_state", (arc, side, j), folder, deck))
-        out.append(Job(cell.name, "pincap", (arc,), base / f"{arc.pin}-capacitance",
-                       decks.output_capacitance(cell, corner, header, netlist, arc)))
+        if arc.kind == "three_state":
+            for side in arc.sides:
+                enabled.setdefault((arc.related, arc.together, side), []).append(arc)
+    for (related, together, side), arcs in enabled.items():
+        outputs = [a.pin for a in arcs]
+        for j, slew in enumerate(slews):
+            folder = base / f"{related}-{'-'.join(outputs)}" / _side_label(side) / f"slew{j}"
+            deck = decks.three_state(cell, corner, header, netlist, arcs[0], side, slew, outputs)
+            out.append(Job(cell.name, "three_state", (tuple(arcs), side, j), folder, deck))
+    for arc in cell.arcs:
+        if arc.kind == "three_state":
+            out.append(Job(cell.name, "pincap", (arc,), base / f"{arc.pin}-capacitance",
+                           decks.output_capacitance(cell, corner, header, netlist, arc)))
 
-    out.append(Job(cell.name, "leakage", (), base / "leakage", decks.leakage(cell, corner, netlist)))
+    if cell.latch:
+        for value in (0, 1):
+            out.append(Job(cell.name, "leakage", (value,), base / f"leakage-IQ{value}",
+                           decks.leakage(cell, corner, netlist, value)))
+        out += write.jobs_for(cell, corner, header, netlist, base)
+        out += column.jobs_for(cell, corner, netlist, base)
+    elif not cell.footprint:
+        out.append(Job(cell.name, "leakage", (), base / "leakage", decks.leakage(cell, corner, netlist)))
     return out
 
 
@@ -87,8 +103,8 @@ def run_all(jobs: list, workers: int, corner: str) -> None:
         futures = [pool.submit(_work, job) for job in jobs]
         for job, future in zip(jobs, futures):
             try:
-                job.figures, job.seconds = future.result()
-            except spice.SpiceError as exc:
+                job.figures, job.seconds, job.runs = future.result()
+            except (spice.SpiceError, write.WriteError, tables.MeasureError) as exc:
                 pool.shutdown(cancel_futures=True)
                 raise CharacteriseError(f"{job.cell} at {corner}: {exc}") from exc
 
@@ -103,11 +119,14 @@ def assemble(cell: described.Cell, corner, jobs: list) -> tables.CellTables:
     loads = [c * 1e-12 for c in cell.loads_pf]
     result = tables.CellTables(cell.name, cell.pins, described.area_um2(cell), slews, loads,
                                folder=str((BUILD / corner.name / cell.name).relative_to(ROOT)),
-                               runs=len(jobs))
+                               runs=sum(j.runs for j in jobs if j.cell == cell.name))
     mine = [j for j in jobs if j.cell == cell.name]
-    leak_job = next(j for j in mine if j.kind == "leakage")
-    result.leakage = tables.leakage_states(cell, leak_job.figures, leak_job.deck.plan)
-    leak = dict(tables.leakage_states(cell, leak_job.figures, leak_job.deck.plan, "leakvdd"))
+    if cell.footprint:
+        result.footprint = cell.footprint
+        return result
+    leak_jobs = [j for j in mine if j.kind == "leakage"]
+    result.leakage = tables.mean_states([tables.leakage_states(cell, j.figures, j.deck.plan) for j in leak_jobs])
+    leak = dict(tables.mean_states([tables.leakage_states(cell, j.figures, j.deck.plan, "leakvdd") for j in leak_jobs]))
     pick = min(range(len(slews)), key=lambda j: abs(slews[j] - CAPACITANCE_SLEW))
     charges = {p: {"rise": [], "fall": []} for p in cell.inputs}
 
@@ -157,12 +176,14 @@ def assemble(cell: described.Cell, corner, jobs: list) -> tables.CellTables:
         if arc.kind != "three_state":
             continue
         enable, disable = {}, {}
-        for job in (j for j in mine if j.kind == "three_state" and j.key[0] == arc):
+        for job in (j for j in mine if j.kind == "three_state" and arc in j.key[0]):
             _, side, j = job.key
             plan, figures = job.deck.plan, job.figures
-            direction = "rise" if plan["level"] == 1 else "fall"
+            o = arc.pin.lower()
+            level = plan["levels"][arc.pin]
+            direction = "rise" if level == 1 else "fall"
             # leaving a low output is Liberty's rise of the disable arc
-            away = "rise" if plan["level"] == 0 else "fall"
+            away = "rise" if level == 0 else "fall"
             on = enable.setdefault((direction, side), {
                 "delay": _grid(len(slews), len(loads)), "transition": _grid(len(slews), len(loads)),
                 "energy": _grid(len(slews), len(loads))})
@@ -171,13 +192,14 @@ def assemble(cell: described.Cell, corner, jobs: list) -> tables.CellTables:
             for k in range(len(loads)):
                 measured = tables.edge(figures, plan, k, "a", arc.pin)
                 on["delay"][j][k], on["transition"][j][k] = measured["delay"], measured["transition"]
-                on["energy"][j][k] = tables.edge_energy(figures, plan, k, "a", standing(plan, plan["high"]))
-                off["delay"][j][k] = figures[f"tdis_b{k}"] - figures[f"tin_b{k}"]
-                off["transition"][j][k] = figures[f"tdlo_b{k}"] - figures[f"tdhi_b{k}"]
+                # outputs enabled together share the edge's energy
+                on["energy"][j][k] = tables.edge_energy(figures, plan, k, "a", standing(plan, plan["high"])) / len(plan["levels"])
+                off["delay"][j][k] = figures[f"tdis_{o}_b{k}"] - figures[f"tin_b{k}"]
+                off["transition"][j][k] = figures[f"tdlo_{o}_b{k}"] - figures[f"tdhi_{o}_b{k}"]
                 if off["transition"][j][k] <= 0:
                     raise tables.MeasureError(f"{arc.name}: the output stage's current does not fall on "
                                               f"disable, load {loads[k] * 1e15:.4g} fF")
-                if j == pick and k == 0:
+                if j == pick and k == 0 and arc is job.key[0][0]:
                     for pin in plan["moving"]:
                         for tag, levels in (("a", plan["high"]), ("b", plan["low"])):
                             charges[pin]["rise" if levels[pin] else "fall"].append(
@@ -210,7 +232,12 @@ def assemble(cell: described.Cell, corner, jobs: list) -> tables.CellTables:
             fall.append(tables.charge_capacitance(f[f"qout_f{k}"], f[f"iout_f{k}"], windows["f"], corner.vdd))
         result.capacitance[arc.pin] = (sum(rise) / len(rise), sum(fall) / len(fall))
 
+    if cell.latch:
+        write.assemble(cell, corner, mine, result)
+        column.assemble(cell, mine, result)
     for pin, got in charges.items():
+        if pin in result.capacitance:
+            continue
         if not got["rise"] or not got["fall"]:
             raise tables.MeasureError(f"{cell.name}: input {pin} is in no arc, so its capacitance is not measured")
         result.capacitance[pin] = (sum(got["rise"]) / len(got["rise"]), sum(got["fall"]) / len(got["fall"]))

@@ -34,12 +34,16 @@ class CellTables:
     runs: int = 0
     leakage: list = field(default_factory=list)        # (when, W)
     capacitance: dict = field(default_factory=dict)    # pin -> (rise F, fall F)
+    latch: object = None                               # the description's Latch, if any
+    footprint: str = ""                                # a cell with no logic
+    constraints: dict = field(default_factory=dict)    # pin -> [(related, timing_type, {rise_constraint: s})]
+    figures: dict = field(default_factory=dict)        # further bench figures, for the datasheet
     timing: dict = field(default_factory=dict)         # pin -> [ArcTables]
     energy: dict = field(default_factory=dict)         # pin -> [(related, {rise_power: rows})]
 
     @property
     def leakage_mean(self) -> float:
-        return sum(w for _, w in self.leakage) / len(self.leakage)
+        return sum(w for _, w in self.leakage) / len(self.leakage) if self.leakage else 0.0
 
 
 # ---------------------------------------------------------------------------- arithmetic
@@ -118,11 +122,25 @@ def input_charge(figures: dict, plan: dict, k: int, tag: str, pin: str) -> float
 
 
 def leakage_states(cell: described.Cell, figures: dict, plan: dict, key: str = "leak") -> list:
-    """(when, W) of each legal state; key "leakvdd" gives the supply's share alone."""
+    """(when, W) of each legal state; key "leakvdd" gives the supply's share alone. A `when`
+    names inputs only, so a latch's stored value is left out of it."""
     out = []
     for k, state in enumerate(plan["states"]):
         watts = figures[f"{key}{k}"]
+        when = logic.when({p: state[p] for p in cell.inputs})
         if watts < 0:
-            raise MeasureError(f"the supply takes power back in state {logic.when(state)}")
-        out.append((logic.when(state), watts))
+            raise MeasureError(f"the supply takes power back in state {when}")
+        out.append((when, watts))
     return out
+
+
+def mean_states(runs: list) -> list:
+    """(when, W) averaged over runs that share input states (a latch's two stored values), in
+    the order they first appear."""
+    if not runs:
+        raise MeasureError("no leakage run")
+    found = {}
+    for states in runs:
+        for when, watts in states:
+            found.setdefault(when, []).append(watts)
+    return [(when, sum(w) / len(w)) for when, w in found.items()]
