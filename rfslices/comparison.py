@@ -4,6 +4,7 @@
 """Writes doc/comparison.md: area, delay, energy and leakage against the kit's cells."""
 from __future__ import annotations
 
+import json
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,6 +41,67 @@ PAIRINGS = (
             "The kit's tri-state buffer of the same output stage class. It has no SET filter and "
             "no bus keepers; the arc compared is RBL -> DOUT against A -> Z."),
 )
+
+
+# bit cells beside the kit's smallest latch, which holds one bit but has no read port
+LATCHES = (("rfs_dice_bit", "sg13g2_dlhq_1"), ("rfs_plain_bit", "sg13g2_dlhq_1"))
+
+
+def _pulse(cell: libread.Cell, pin: str) -> float:
+    for t in cell.pins[pin].timing:
+        if t.kind == "min_pulse_width" and "rise_constraint" in t.tables:
+            return t.tables["rise_constraint"].interp(SLEW_NS, 0.0)
+    raise ComparisonError(f"{cell.name} has no min_pulse_width on {pin}")
+
+
+def kit_write_energy(cell: libread.Cell) -> float:
+    """One GATE pulse that changes Q: GATE's own rise and fall, the mean of its internal_power
+    groups, and the mean of Q's rise and fall from GATE, at the lightest load."""
+    gate = [sum(t.interp(SLEW_NS, 0.0) for t in tables.values()) for rel, tables in cell.pins["GATE"].power if not rel]
+    q = [sum(t.interp(SLEW_NS, t.loads[0]) for t in tables.values()) / 2 for rel, tables in cell.pins["Q"].power
+         if rel == "GATE"]
+    if not gate or not q:
+        raise ComparisonError(f"{cell.name} lacks GATE's or Q's internal power")
+    return sum(gate) / len(gate) + q[0]
+
+
+def latch_rows(ours: libread.Cell, kit: libread.Cell, figures: dict) -> list:
+    """Area, least write pulse, leakage and energy of a write; ours from its Liberty and the
+    characteriser's write run, the kit's from its Liberty."""
+    if not ours.latch:
+        raise ComparisonError(f"{ours.name} is no latch in our Liberty")
+    f = figures.get(ours.name, {}).get("figures")
+    if not f:
+        raise ComparisonError(f"{ours.name} has no write figures beside the Liberty")
+    energy = (f["energy_write1"] + f["energy_write0"]) / 2 * 1e15
+    return [("area (um2)", f"{ours.area:.2f}", f"{kit.area:.2f}"),
+            ("least write pulse, WWL or GATE (ps)", f"{_pulse(ours, ours.latch[0]) * 1000:.1f}",
+             f"{_pulse(kit, 'GATE') * 1000:.1f}"),
+            ("leakage, mean over states (nW)", f"{ours.leakage / 1000:.3f}", f"{kit.leakage / 1000:.3f}"),
+            ("energy of one write that changes the bit (fJ)", f"{energy:.1f}", f"{kit_write_energy(kit) * 1000:.1f}")]
+
+
+def latch_section(section: int, ours_name: str, kit_name: str, our_dir: Path, kit_root: Path) -> list:
+    lines = [f"## {section}. {ours_name} and {kit_name}", "",
+             f"{kit_name} is the kit's smallest latch, the cell that the synthesised array uses for each bit. "
+             "It has no read port, while our cell drives two three-state read lines. Our least write pulse "
+             "is the clean write of our Liberty (its datasheet gives the method) and the kit's is its "
+             "min_pulse_width on GATE, both at 96.6 ps. Our energy is the mean of a 1 ns write of 1 and of 0 "
+             "from VDD and the write lines, less leakage (`make lib`, run write-misc). The kit's is GATE's "
+             "internal energy of a rise and a fall, with the mean of Q's rise and fall from GATE at 1 fF. "
+             "The figures at each corner are these.", "",
+             f"| corner | figure | {ours_name} | {kit_name} |", "|---|---|---|---|"]
+    for corner in spice.corners():
+        ours = libread.read(our_dir / corner / "rfslices.lib")
+        kit = libread.read(kit_root / KIT_LIB.format(corner=corner))
+        extra = our_dir / corner / "rfslices.figures.json"
+        if ours_name not in ours or not extra.is_file():
+            return []
+        if kit_name not in kit:
+            raise ComparisonError(f"{kit_name} is not in the kit's Liberty of {corner}")
+        for name, a, b in latch_rows(ours[ours_name], kit[kit_name], json.loads(extra.read_text())):
+            lines.append(f"| {corner} | {name} | {a} | {b} |")
+    return lines + [""]
 
 
 def _timing(cell: libread.Cell, related: str, pin: str) -> libread.Timing:
@@ -117,6 +179,11 @@ def render(our_dir: Path, kit_root: Path) -> str:
                 for name, a, b in rows(p, corner, ours_by_corner[corner], kit_by_corner[corner]):
                     lines.append(f"| {corner} | {name} | {a} | {b} |")
             lines.append("")
+            section += 1
+    for ours_name, kit_name in LATCHES:
+        more = latch_section(section, ours_name, kit_name, our_dir, kit_root)
+        if more:
+            lines += more
             section += 1
     return "\n".join(lines)
 

@@ -4,6 +4,7 @@
 """Fills a cell's hand-written datasheet source with tables read from its views."""
 from __future__ import annotations
 
+import json
 import os
 import re
 from pathlib import Path
@@ -62,6 +63,10 @@ def layout_png(gds: Path, cell: str, out: Path, aspect: float) -> Path:
 
 # ---------------------------------------------------------------------------- tables
 def _function(cell: libread.Cell, legal: str) -> list:
+    if not cell.pins:
+        return ["The slice has no logic pin, so it has no truth table."]
+    if cell.latch:
+        return _latch_function(cell, legal)
     inputs = [p for p, v in cell.pins.items() if v.direction == "input"]
     outputs = [p for p, v in cell.pins.items() if v.direction == "output"]
     rows = ["| " + " | ".join(inputs + outputs) + " |", "|" + "---|" * (len(inputs) + len(outputs))]
@@ -74,6 +79,28 @@ def _function(cell: libread.Cell, legal: str) -> list:
             else:
                 vals.append(str(logic.evaluate(pin.function, levels)))
         rows.append("| " + " | ".join(str(levels[i]) for i in inputs) + " | " + " | ".join(vals) + " |")
+    return rows
+
+
+def _latch_function(cell: libread.Cell, legal: str) -> list:
+    """Each legal input state with the stored value before and after; a stored value held
+    while the enable is low gives a row for each value."""
+    enable, data = cell.latch
+    inputs = [p for p, v in cell.pins.items() if v.direction == "input"]
+    outputs = [p for p, v in cell.pins.items() if v.direction == "output"]
+    rows = ["| " + " | ".join(inputs + ["IQ before", "IQ after"] + outputs) + " |",
+            "|" + "---|" * (len(inputs) + 2 + len(outputs))]
+    for levels in logic.states(inputs, legal):
+        for before in ((levels[data],) if levels[enable] else (0, 1)):
+            after = levels[data] if levels[enable] else before
+            state = levels | {"IQ": after, "IQN": 1 - after}
+            vals = []
+            for o in outputs:
+                pin = cell.pins[o]
+                off = pin.three_state and logic.evaluate(pin.three_state, state)
+                vals.append("Z" if off else str(logic.evaluate(pin.function, state)))
+            rows.append("| " + " | ".join(str(levels[i]) for i in inputs) + f" | {before} | {after} | "
+                        + " | ".join(vals) + " |")
     return rows
 
 
@@ -101,10 +128,14 @@ def _arcs(cell: libread.Cell):
 
 def _timing(name: str, libs: dict) -> list:
     load = LOAD_PF.get(name, LOAD_PF_DEFAULT)
+    first = next(iter(libs.values()))[name]
+    if not any("cell_rise" in t.tables for _, t in _arcs(first)):
+        return ["The slice has no timing arc."]
     rows = ["| arc | kind | corner | delay rise (ps) | delay fall (ps) | transition rise (ps) | transition fall (ps) |",
             "|---|---|---|---|---|---|---|"]
-    first = next(iter(libs.values()))[name]
     for k, (pname, t0) in enumerate(_arcs(first)):
+        if "cell_rise" not in t0.tables:
+            continue
         for corner, cells in libs.items():
             pname_c, t = list(_arcs(cells[name]))[k]
             val = [f"{t.tables[n].at(SLEW_NS, load) * 1000:.1f}" if n in t.tables else "-"
@@ -113,8 +144,68 @@ def _timing(name: str, libs: dict) -> list:
     return rows
 
 
+def _constraints(name: str, libs: dict, figures: dict) -> list:
+    """Scalar write constraints from the Liberty, with the bare write edge of the runs."""
+    rows = ["| corner | least WWL pulse (ps) | bare write edge (ps) | pulse over edge | setup, write 1 / 0 (ps) | hold, write 1 / 0 (ps) |",
+            "|---|---|---|---|---|---|"]
+    for corner, cells in libs.items():
+        pins = cells[name].pins
+        enable, data = cells[name].latch
+
+        def value(pin, kind, table):
+            for t in pins[pin].timing:
+                if t.kind == kind and table in t.tables:
+                    return t.tables[table].at(0, 0) * 1000
+            raise DatasheetError(f"{name}: no {kind} {table} on {pin} at {corner}")
+        f = figures[corner][name]["figures"]
+        pulse = value(enable, "min_pulse_width", "rise_constraint")
+        edge = max(f["pulse_written_0"], f["pulse_written_1"]) * 1e12
+        rows.append(f"| {corner} | {pulse:.1f} | {edge:.1f} | {pulse / edge:.2f} | "
+                    f"{value(data, 'setup_falling', 'rise_constraint'):.1f} / {value(data, 'setup_falling', 'fall_constraint'):.1f} | "
+                    f"{value(data, 'hold_falling', 'rise_constraint'):.1f} / {value(data, 'hold_falling', 'fall_constraint'):.1f} |")
+    return rows
+
+
+def _column(name: str, libs: dict, figures: dict) -> list:
+    """The read onto a 16-word column: its load, both lines' delays and their ratio, and the
+    Liberty's enable delay at the nearest load for comparison."""
+    rows = ["| corner | load, RBL / RBLB (fF) | RBL rise / fall (ps) | RBLB rise / fall (ps) | slowest rise over fastest fall | Liberty RWL -> RBL at 96.6 ps, 65 fF, rise / fall (ps) |",
+            "|---|---|---|---|---|---|"]
+    for corner, cells in libs.items():
+        f = figures[corner][name]["figures"]
+        ps = {k: v * 1e12 for k, v in f.items() if k.startswith("column_") and not k.endswith("_load")}
+        rises = [ps["column_rbl_rise_delay"], ps["column_rblb_rise_delay"]]
+        falls = [ps["column_rbl_fall_delay"], ps["column_rblb_fall_delay"]]
+        enable = next(t for t in cells[name].pins["RBL"].timing if t.kind == "three_state_enable")
+        lib = [enable.tables[k].at(SLEW_NS, 0.065) * 1000 for k in ("cell_rise", "cell_fall")]
+        rows.append(f"| {corner} | {f['column_rbl_load'] * 1e15:.1f} / {f['column_rblb_load'] * 1e15:.1f} | "
+                    f"{rises[0]:.1f} / {falls[0]:.1f} | {rises[1]:.1f} / {falls[1]:.1f} | {max(rises) / min(falls):.2f} | "
+                    f"{lib[0]:.1f} / {lib[1]:.1f} |")
+    return rows
+
+
+def _write(name: str, libs: dict, figures: dict) -> list:
+    rows = ["| corner | low node with WWL and every write line high, storing 0 / 1 (mV) | read disturbance, storing 0 / 1 (mV) | energy of a 1 ns write of 1 / of 0 (fJ) |",
+            "|---|---|---|---|"]
+    for corner in libs:
+        f = figures[corner][name]["figures"]
+        rows.append(f"| {corner} | {f['margin_low_margin0'] * 1000:.1f} / {f['margin_low_margin1'] * 1000:.1f} | "
+                    f"{f['read_disturbance_0'] * 1000:.1f} / {f['read_disturbance_1'] * 1000:.1f} | "
+                    f"{f['energy_write1'] * 1e15:.1f} / {f['energy_write0'] * 1e15:.1f} |")
+    return rows
+
+
+def _runs(name: str, figures: dict) -> list:
+    rows = ["| corner | ngspice runs | folder |", "|---|---|---|"]
+    for corner, cells in figures.items():
+        rows.append(f"| {corner} | {cells[name]['runs']} | {cells[name]['folder']} |")
+    return rows
+
+
 def _power(name: str, libs: dict) -> list:
     load = LOAD_PF.get(name, LOAD_PF_DEFAULT)
+    if not next(iter(libs.values()))[name].pins:
+        return ["The slice has no device, so no leakage or internal energy."]
     rows = ["| corner | leakage, mean over states (nW) | leakage, least and greatest (nW) | internal energy, rise + fall, by arc (fJ) |",
             "|---|---|---|---|"]
     for corner, cells in libs.items():
@@ -131,7 +222,8 @@ def _power(name: str, libs: dict) -> list:
 
 
 # ---------------------------------------------------------------------------- page
-def render(name: str, source: str, libs: dict, lef: Path, picture: str, legal: str, site: float) -> str:
+def render(name: str, source: str, libs: dict, lef: Path, picture: str, legal: str, site: float,
+           figures: dict | None = None) -> str:
     missing = [p for p in PLACES if "{{" + p + "}}" not in source]
     if missing:
         raise DatasheetError(f"{name}: the datasheet source lacks {', '.join('{{' + p + '}}' for p in missing)}")
@@ -146,9 +238,17 @@ def render(name: str, source: str, libs: dict, lef: Path, picture: str, legal: s
         "pins": "\n".join(_pins(typ, lef)),
         "size": "\n".join(_size(lef, site)),
         "layout": f"![layout of {name}]({picture})",
-        "timing": point + "\n\n" + "\n".join(_timing(name, libs)),
-        "power": point + "\n\n" + "\n".join(_power(name, libs)),
+        "timing": (point + "\n\n" if typ.pins else "") + "\n".join(_timing(name, libs)),
+        "power": (point + "\n\n" if typ.pins else "") + "\n".join(_power(name, libs)),
     }
+    latch = {"constraints": _constraints, "column": _column, "write": _write}
+    wanted = [k for k in latch if "{{" + k + "}}" in source]
+    if wanted or "{{runs}}" in source:
+        if not figures or any(name not in figures.get(c, {}) for c in libs):
+            raise DatasheetError(f"{name}: the datasheet source asks for bench figures that the characteriser did not write")
+        for key in wanted:
+            fills[key] = "\n".join(latch[key](name, libs, figures))
+        fills["runs"] = "\n".join(_runs(name, figures))
     head = (f"<!-- Generated by rfslices/datasheet.py from {SOURCE.format(cell=name)}, lib/*/rfslices.lib, "
             f"lef/{name}.lef and the layout (`make datasheets`). Do not edit. -->\n")
     text = source
@@ -161,17 +261,20 @@ def build(name: str, out_dir: Path, lib_dir: Path, lef_dir: Path, legal: str = "
     src = ROOT / SOURCE.format(cell=name)
     if not src.is_file():
         raise DatasheetError(f"{name}: no datasheet source at {src}")
-    libs = {}
+    libs, figures = {}, {}
     for corner in spice.corners():
         try:
             libs[corner] = libread.read(lib_dir / corner / "rfslices.lib")
         except libread.LibertyReadError as exc:
             raise DatasheetError(f"{name}: {exc}") from exc
+        extra = lib_dir / corner / "rfslices.figures.json"
+        if extra.is_file():
+            figures[corner] = json.loads(extra.read_text())
     out = out_dir / f"{name}.md"
     lef = lef_dir / f"{name}.lef"
     w, h = lef_size(lef)
     layout_png(ROOT / "build" / "gds" / f"{name}.gds", name, out_dir / "img" / f"{name}.png", h / w)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(render(name, src.read_text(), libs, lef,
-                          f"img/{name}.png", legal, site))
+                          f"img/{name}.png", legal, site, figures))
     return out

@@ -69,6 +69,7 @@ class Cell:
     leakage: float
     leakage_states: list
     pins: dict
+    latch: tuple = ()               # (enable, data_in) of a latch group
 
 
 # ---------------------------------------------------------------------------- groups
@@ -138,7 +139,8 @@ def _pin(name: str, body: str, templates: dict) -> Pin:
         if not related:
             raise LibertyReadError(f"pin {name}: a timing group without related_pin")
         tables = {}
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                     "rise_constraint", "fall_constraint"):
             for tname, tb in groups(t, kind):
                 tables[kind] = _table(tb, tname, templates)
         pin.timing.append(Timing(related, _attr(t, "timing_sense") or "", _attr(t, "timing_type") or "combinational", tables))
@@ -167,7 +169,8 @@ def read(path: Path | str) -> dict:
             raise LibertyReadError(f"{p}: cell {name} has no area")
         states = [(_attr(b, "when") or "", float(_attr(b, "value") or "nan")) for _, b in groups(body, "leakage_power")]
         pins = {pn: _pin(pn, pb, templates) for pn, pb in groups(body, "pin")}
-        out[name] = Cell(name, float(area), float(leak) if leak is not None else float("nan"), states, pins)
+        latch = next(((_attr(b, "enable") or "", _attr(b, "data_in") or "") for _, b in groups(body, "latch")), ())
+        out[name] = Cell(name, float(area), float(leak) if leak is not None else float("nan"), states, pins, latch)
     if not out:
         raise LibertyReadError(f"{p}: no cell")
     return out
