@@ -1,0 +1,134 @@
+# rfs_dice_bit: DICE bit cell
+
+## 1. Function
+
+The cell stores one bit in the four-node DICE latch of the SET study (§6), nodes X1..X4, with
+a stored 1 as X1..X4 = 1, 0, 1, 0. While WWL is high, four NMOS access devices connect each
+node to its own write line (X1 to WBLa, X3 to WBLc, X2 to WBLBb, X4 to WBLBd), and the cell
+takes the value of WBLa. The write driver makes WBLa = WBLc and WBLBb = WBLBd = !WBLa, and
+the word-line driver makes RWLB = !RWL, so Liberty and signoff are given these as the legal
+inputs. Two three-state inverters drive the read lines while RWL is high: RBL carries the
+stored value and RBLB its complement. RBL's driver takes X2 and X4 on its gates and RBLB's
+takes X1 and X3, so a strike on one node can upset at most one read line. The Liberty models
+the cell as a latch (IQ, IQN) enabled by WWL with data WBLa, and the truth table below is read
+from it.
+
+{{function}}
+
+## 2. Pins
+
+The word lines run on Metal3 and the bit lines on Metal2, each on its track of the template,
+so that cells abut into words and columns. The pins are listed below, with the capacitance
+of the Liberty. The read lines' capacitance is taken with their drivers off (RWL = 0).
+
+{{pins}}
+
+## 3. Size and layout
+
+The cell is one CoreSite row high and has no rail ties, because the array's rfs_tap_edge
+slices tie its wells. Its size is given below.
+
+{{size}}
+
+{{layout}}
+
+## 4. Circuit
+
+Storage pull-downs are NMOS w = 0.4 um and pull-ups PMOS w = 0.3 um, l = 0.13 um. The access
+NMOS are w = 0.4 um, l = 0.2 um. Each read stack has an NMOS w = 0.7 um and a PMOS
+w = 0.64 um pair in series, the data device at the read line and the enable device at the
+rail (cells/rfs_dice_bit/rfs_dice_bit.cdl).
+
+## 5. Timing
+
+The figures below are read from lib/CORNER/rfslices.lib, which `make lib` writes from the
+project's ngspice runs on the netlist of `signoff extract` (rfslices/characterise). The read
+arcs RWL -> RBL and RWL -> RBLB are three-state enable and disable arcs. An enable arc starts
+with the read line at the other rail, as it is when another word of the column was read
+before, so it is also the read's data delay. The tables span RWL slews of 18.6 to 174 ps
+and loads of 1 to 65 fF. Signoff's arcs check simulates the enable tables again.
+
+{{timing}}
+
+The disable delays are negative. The characteriser takes a disable edge as the fall of the
+output stage's current (doc/characterisation.md), and that current has fallen to half before
+RWL reaches its 50% point.
+
+The write constraints below are scalars, taken with WWL and the write lines as straight
+ramps of 96.6 ps (20 to 80%). A write is counted clean when every storage node lies within
+10% of VDD of its new rail by the time WWL has fallen to 10% of VDD, so the access devices
+have finished the write and no node is left near the latch's switching point. The least
+pulse width is the shortest WWL pulse (50% to 50%) that writes cleanly, over both values.
+The bare write edge is the shortest pulse after which the cell holds the new value 300 ps
+after WWL falls, which is where a write becomes metastable. Setup is the least time from the
+write lines' 50% point to WWL's falling 50% point, and hold the least time that the lines
+must keep the written value after it (a negative hold lets them change before WWL falls).
+Each figure comes from a sweep of eight points and a second sweep of eight within the
+bracket found (rfslices/characterise/write.py), so it is rounded up to the second sweep's
+step, 10 ps for the pulse width and hold and 12.9 ps for setup. Where the least pulse equals
+the bare edge, the write completes while WWL falls and the two lie within one step.
+
+{{constraints}}
+
+Signoff's arcs check cannot simulate these constraints, because it moves one input at a
+time while the write lines must move together. The bench constraints_dice_bit in
+signoff/rfslices.toml stands in: at every corner it writes the cell at each constraint of the
+Liberty and 30% short of it, and its row dice_bit_constraints needs a clean write at the
+value and a disturbed one short of it.
+
+## 6. Read onto a 16-word column
+
+The read was simulated onto a column of 16 extracted cells: the cell and 15 idle ones
+(RWL = 0, RWLB = 1) on the same RBL and RBLB, the idle cells storing the opposite value, so
+that every idle read stack whose data device is on adds its inner node to the line
+(rfslices/characterise/column.py, run by `make lib`). The load of the 15 idle cells is their
+charge over a 0 to VDD swing of each line. The read port at the column foot is not built yet,
+so its input is not in the load. The results are given below.
+
+{{column}}
+
+The rising line is the slower one, because each read stack's two PMOS in series are weaker
+than its two NMOS. The read port waits for the slower rail, so this ratio sets the read
+access of the macro. The read PMOS cannot widen within the row as drawn: their diffusion
+lies between the band track at y = 2.16 um and the gate contacts at y = 3.275 um, which leaves
+at most 0.675 um against the 0.64 um drawn. The ratio is therefore left as measured here.
+
+## 7. Write margin, read disturbance and energy
+
+The write margin is the highest level of a low storage node while WWL is high with all four
+write lines high, which is the write driver's idle state, so a spurious word line finds it.
+The cell keeps its value in that state at every corner, which the run checks. The read
+disturbance is the largest excursion of any storage node from its rail while RWL and RWLB
+switch on and off in the column run of section 6. The energy of a write is the energy drawn
+from VDD and from the four write lines over a 1 ns WWL pulse that flips the cell, less the
+leakage; the charge of WWL itself is the word-line driver's. All are from the runs of `make
+lib` (write-misc and column-IQ0, column-IQ1 under the folders of section 9).
+
+{{write}}
+
+## 8. Power
+
+Leakage is the mean over the 8 legal input states, each with the cell storing the value
+of its write lines, as after a write, from every source as the kit counts it. A `when` names
+inputs only, so the Liberty cannot give the states whose write lines differ from the stored
+value. The internal energy is that of the read's
+enable edge, shared between RBL and RBLB, and excludes the load's C V^2.
+
+{{power}}
+
+## 9. Runs, and what was not characterised
+
+Every figure of this page comes from the runs of `make lib` listed below.
+
+{{runs}}
+
+Not characterised: the write-through delays WWL -> RBL and WBLa -> RBL of a word read while
+it is written (they come with the macro's timing views), constraints at slews other than
+96.6 ps, read slews above 174 ps, loads above 65 fF, and the read port's input on the
+column.
+
+## 10. SET figures
+
+The critical charge of every node, the pair strikes and the LET figures of the SET study
+(architecture §7.1) are not measured yet. They come with the SET benches, and this section
+will hold them.
