@@ -25,6 +25,8 @@ CELLS := $(SLICES) $(ARRAYS)
 LIB_CELLS := $(shell $(PYTHON) -m rfslices cells liberty)
 CORNERS := $(shell $(PYTHON) -m rfslices cells corners)
 TYP := $(firstword $(CORNERS))
+# parallel ngspice runs of the characteriser, one thread each; the Liberty does not depend on it
+CHAR_JOBS ?= $(shell nproc)
 
 SRC := template.toml $(wildcard rfslices/*.py rfslices/slices/*.py rfslices/magic/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -74,14 +76,14 @@ build/lef/%.lef: build/gds/%.gds rfslices/lef.py
 
 # ---------------------------------------------------------------------------- timing views
 # Liberty at every corner from the project's ngspice runs on `signoff extract`'s netlists; one
-# characteriser run for all corners, its pool sized by nproc.
+# characteriser run for all corners, its pool sized by CHAR_JOBS.
 build/extracted/%.spice: build/gds/%.gds $(wildcard cells/*/*.cdl)
 	$(SIGNOFF) extract $(CONFIG) $*
 
 lib: $(BUILT_LIB)
 
 $(BUILT_LIB) &: $(EXTRACTED) $(CHAR_SRC)
-	$(PYTHON) -m rfslices.characterise --corner all --cells $(LIB_CELLS) --out 'build/lib/{corner}/rfslices.lib'
+	$(PYTHON) -m rfslices.characterise --corner all --cells $(LIB_CELLS) --out 'build/lib/{corner}/rfslices.lib' --jobs $(CHAR_JOBS)
 
 # specify blocks from the typical Liberty
 verilog: $(BUILT_V)

@@ -302,12 +302,14 @@ LATCH_LEAK_STOP = 2e-9
 def leakage(cell, corner, netlist: Path, value=None) -> Deck:
     """DC power in each legal input state: from every source (the Liberty figure, which takes in
     the inputs' gate current as the kit's does) and from the supply alone (for the energy runs).
-    A latch is run once for each stored value, in the states where its enable lets it hold it."""
+    A latch is run once for each stored value, in the states whose data line holds that value,
+    as after a write: a `when` names no stored value, and signoff's arcs check reaches each
+    state by writing it."""
     vdd = corner.vdd
     states = logic.states(cell.inputs, cell.legal)
     title = f"{cell.name} leakage, {len(states)} states"
     if cell.latch:
-        states = [s | {"IQ": value} for s in states if not s[cell.latch.enable] or s[cell.latch.data] == value]
+        states = [s | {"IQ": value} for s in states if s[cell.latch.data] == value]
         title += f", IQ = {value}"
     lines = _frame(cell, corner, netlist, title)
     if cell.latch:

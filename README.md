@@ -13,7 +13,8 @@ Two commands, from the project's root, do all the set-up:
     make test      # the tests (pytest, installed into build/venv on first use)
     make           # builds every view (GDS, LEF, docs) and runs sign-off
 
-`make` ends with `signoff run signoff/rfslices.toml`. Only a last line **SIGNOFF PASS** is
+`make` ends with `signoff run signoff/rfslices.toml`. The characteriser runs one ngspice
+process a core; `make CHAR_JOBS=4` runs at most four. Only a last line **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints. That list holds every unmet figure and every part of the
 brief not built yet, so no release is made while it holds a row.

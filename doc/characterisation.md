@@ -102,8 +102,51 @@ straight ramp gives a negative delay at light load, because the output stage sta
 before the enable pin reaches its threshold. The written tables keep the simulated value,
 which is what signoff's arcs check measures.
 
-## 5. Not characterised
+## 5. Latch cells
 
-Internal power of an input pin whose edge switches no output, timing constraints and sequential
-cells are not characterised yet. The holding state of rfs_read_port_1 (RBL equal to RBLB) is
-outside its legal expression, so neither its leakage nor its timing is measured.
+A level-sensitive storage cell is described with a latch: its enable, its data line, every
+write line with its sense, the storage nodes of the extracted netlist with their levels for a
+stored 1, and the write lines that only pass through it. The bit cells rfs_dice_bit and
+rfs_plain_bit are described so (WWL, WBLa and the four write lines; X1..X4 or Q and QB), with
+RBL = IQ and RBLB = IQN as three-state outputs that RWL turns on. The Liberty carries the
+kit's `latch (IQ, IQN)` group, setup_falling and hold_falling on each write line that reaches
+a device, and min_pulse_width on WWL. A slice with no logic (rfs_tap_edge) is described by a
+cell_footprint alone and written as the kit writes its fill cells, with its rails as pg_pin
+groups.
+
+A latch's side state also names the stored value, and each run starts from it with .ic on the
+storage nodes. Outputs that one pin enables share their runs, and the enable edge's energy is
+shared between them. The runs added for a latch are listed below.
+
+| run | stimulus | figures |
+|---|---|---|
+| leakage, once for each stored value | a 2 ns transient in each legal input state whose data line holds that value, as after a write, since .ic holds only in a transient | leakage of each input state |
+| write search, for each of least pulse, setup and hold, writing 1 and 0 | a sweep of eight values over a fixed range, then eight within the bracket where the write turns clean | the least value that writes cleanly; for the pulse also the least that writes at all |
+| write-misc | WWL and the write lines swung without a write; a 1 ns write each way; WWL high with every write line high in each stored value | pin capacitances of WWL and the write lines, energy of a write, the low node's highest level |
+| column, once for each stored value | the cell and 15 idle extracted cells on RBL and RBLB, RWL switched on and off | read delay and slew onto a 16-word column, the storage nodes' largest excursion |
+| column-load | the 15 idle cells alone, RBL and RBLB swung from sources | the column's load |
+
+A write is clean when every storage node lies within 10% of VDD of its written rail by the
+time WWL has fallen to 10% of VDD. The search, the criterion and the column are in
+rfslices/characterise/write.py and column.py, and the bit cells' datasheets state the results.
+Signoff's arcs check moves one input at a time, so it cannot show the write constraints of a
+cell whose write lines must move together. The command rfslices.characterise.standin, run by
+signoff as the benches constraints_dice_bit and constraints_plain_bit at every corner, writes
+the cell again at each constraint of the committed Liberty and 30% short of it, and measures
+the write lines' capacitance against the Liberty's.
+
+The bit cells' runs of `make lib CHAR_JOBS=4` are counted below (build/sim-ledger.tsv, with the
+machine shared with other work, so the core time is on the high side).
+
+| cell | runs, three corners | core-minutes |
+|---|---|---|
+| rfs_dice_bit | 90 | 3.81 |
+| rfs_plain_bit | 90 | 2.67 |
+| rfs_tap_edge | 0 | 0 |
+
+## 6. Not characterised
+
+Internal power of an input pin whose edge switches no output is not characterised, and the
+constraints of a latch are scalars at one slew. A flip-flop is not characterised yet. The
+holding state of rfs_read_port_1 (RBL equal to RBLB) is outside its legal expression, so
+neither its leakage nor its timing is measured.
