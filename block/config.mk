@@ -11,7 +11,11 @@ export DESIGN_NICKNAME = rfs_block
 export PLATFORM = ihp-sg13g2
 
 # sources
-export VERILOG_FILES = $(BLOCK_ROOT)/block/rfs_block.v $(BLOCK_BUILD)/block-plan/row_cells.v
+# The row cells' black boxes stand in where Liberty lacks a cell (Liberty wins otherwise),
+# and block/synth_views.tcl puts them in place of the Liberty views for synthesis.
+export RFS_ROW_CELLS_V = $(BLOCK_BUILD)/block-plan/row_cells.v
+export VERILOG_FILES = $(BLOCK_ROOT)/block/rfs_block.v $(RFS_ROW_CELLS_V)
+export SYNTH_CANONICALIZE_TCL = $(BLOCK_ROOT)/block/synth_views.tcl
 export SDC_FILE = $(BLOCK_ROOT)/block/rfs_block.sdc
 
 # the project's row cells as additional views

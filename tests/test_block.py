@@ -114,13 +114,17 @@ def test_abutment_nets_are_storage_nets():
     assert not [n for n in block.abutment_nets() if n.startswith("wbl") or n == "re"]
 
 
-def test_stubs_cover_the_cells_without_liberty(tmp_path):
-    lib = tmp_path / "rfslices.lib"
-    lib.write_text("library (x) {\n  cell (rfs_wl_driver_1) {\n  }\n  cell (rfs_read_port_1) {\n  }\n}\n")
-    text = block.stubs(lib)
-    assert re.findall(r"^module (\w+)", text, re.M) == ["rfs_dice_bit", "rfs_plain_bit", "rfs_tap_edge"]
-    # tri-state read lines as inout, so that a column's cells may share them
-    assert "inout RBL;" in text and "input WWL;" in text
+def test_stubs_hold_every_row_cell_with_three_state_pins_inout():
+    text = block.stubs()
+    assert re.findall(r"^module (\w+)", text, re.M) == list(block.ROW_CELLS)
+    # a column's bit cells share their read lines, so these are inout; DOUT is an output
+    assert "inout RBL;" in text and "input WWL;" in text and "output WWL;" in text
+    assert "inout DOUT;" in text
+
+
+def test_stubs_without_a_lef_fail(tmp_path):
+    with pytest.raises(block.BlockError, match="rfs_dice_bit.lef does not exist"):
+        block.stubs(tmp_path)
 
 
 # ---------------------------------------------------------------------------- placed taps

@@ -16,7 +16,6 @@ from ..template import WORDLINES, Template, load
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "block" / "rfs_block.v"
 LEF_DIR = ROOT / "lef"
-LIB = ROOT / "lib" / "typ_1p20V_25C" / "rfslices.lib"
 
 # storage shape: bits 0 to 2 DICE, bit 3 the plain reference column
 WORDS = 4
@@ -83,13 +82,12 @@ def lef_size(name: str, lef_dir: Path = LEF_DIR) -> tuple:
 
 def lef_pins(name: str, lef_dir: Path = LEF_DIR) -> list:
     """(pin, direction) of the signal pins, in the LEF's order."""
-    text = (lef_dir / f"{name}.lef").read_text()
+    path = lef_dir / f"{name}.lef"
+    if not path.is_file():
+        raise BlockError(f"{path} does not exist: `make update-views` writes the slices' LEF")
+    text = path.read_text()
     pins = re.findall(r"^\s*PIN\s+(\S+)\s*\n\s*DIRECTION\s+([A-Z ]+?)\s*;\s*\n\s*USE\s+(\w+)", text, re.M)
     return [(pin, way) for pin, way, use in pins if use == "SIGNAL"]
-
-
-def liberty_cells(lib: Path = LIB) -> set:
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", lib.read_text(), re.M)) if lib.is_file() else set()
 
 
 # ---------------------------------------------------------------------------- plan
@@ -199,23 +197,20 @@ def plan_tcl(placed: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def stubs(lib: Path = LIB, lef_dir: Path = LEF_DIR) -> str:
-    """Black-box modules of the row cells that the Liberty lacks, so that Yosys keeps them."""
-    known = liberty_cells(lib)
+def stubs(lef_dir: Path = LEF_DIR) -> str:
+    """Black boxes of the row cells for Yosys, in place of their Liberty views."""
     out = [
         "// ----------------------------------------------------------------------------",
-        "// row_cells.v          black boxes of row cells without Liberty",
+        "// row_cells.v          black boxes of the row cells for synthesis",
         "// ----------------------------------------------------------------------------",
         "// Written by `python3 -m rfslices.block stubs` from lef/; the supplies are left out, as",
         "// in the kit's Verilog.",
         "",
     ]
     for name in ROW_CELLS:
-        if name in known:
-            continue
         pins = lef_pins(name, lef_dir)
-        # A column's cells all drive its read lines, so their tri-state outputs are inout
-        # here: Yosys takes two outputs on one net for a conflict.
+        # A column's bit cells all drive its read lines, and Yosys takes two outputs on one
+        # net for a conflict even where Liberty calls them three-state, so they are inout.
         decl = {"INPUT": "input", "OUTPUT": "output", "OUTPUT TRISTATE": "inout", "INOUT": "inout"}
         out.append("(* blackbox *)")
         out.append(f"module {name} ({', '.join(pin for pin, _ in pins)});")
@@ -281,7 +276,7 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("plan", help="write the storage places for block/tapcell.tcl")
     p.add_argument("--out", required=True)
-    p = sub.add_parser("stubs", help="write black boxes of the row cells that have no Liberty")
+    p = sub.add_parser("stubs", help="write black boxes of the row cells for synthesis")
     p.add_argument("--out", required=True)
     p = sub.add_parser("taps", help="the bit cells' reach to the taps' ties in a placed DEF")
     p.add_argument("def_file")
