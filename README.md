@@ -31,6 +31,7 @@ The tools below must be on the machine. `make` names the first one missing in on
 | ngspice with the kit's compiled PSP models | benches |
 | Python 3.11 with venv, GNU make, git | the build; pytest is installed by `make test` |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, rules, models |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the demonstration block (`make block`) |
 
 `.ci/run` installs the Debian packages it uses, checks the tools, clones HEAD into build/ci/
 and runs the two commands there with an empty HOME.
@@ -47,11 +48,22 @@ The sources and views are placed as follows.
 | benches/ | plain ngspice decks |
 | lef/ | generated LEF abstracts (committed; `make update-views`) |
 | lib/CORNER/ | generated Liberty of the characterised cells at each corner (`make lib`, committed) |
+| block/ | the demonstration block: RTL, SDC, ORFS config and its scripts (tracks, storage placement and taps, supply grid), flow.sh |
 | signoff/ | rfslices.toml, the locked rfslices.limits.toml, pending |
 | tests/ | pytest |
-| doc/ | template.md (generated), design_review.rst, ci-timings.md, characterisation.md |
+| doc/ | template.md (generated), block.md (generated), design_review.rst, ci-timings.md, characterisation.md |
 
 Built files (GDS, extracted netlists, signoff's reports) go to build/ and are never committed.
 After a change to a generator, `make update-views` copies the rebuilt LEF, Liberty, Verilog
 specify blocks and docs over the committed ones, because signoff's `rebuilt` check fails
 while they differ.
+
+## 4. The demonstration block
+
+`make block` places and routes every row cell beside sg13g2_stdcell logic with the ORFS flow
+(platform ihp-sg13g2) into build/block/, and `make` runs it before sign-off, whose `routed`
+check reads build/block/6_final.odb and 6_final.gds. The flow uses every core that `nproc`
+gives; `make block BLOCK_CORES=4` sets fewer. A failed stage stops `make` with the path of its
+log and its last error lines. doc/block.md is written from a finished run by
+`python3 -m rfslices.block.report --run NAME`.
+
