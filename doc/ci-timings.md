@@ -32,3 +32,12 @@ spacing_dice_bit bench). Its stage times are these.
 
 The spacing bench measures the layout and simulates nothing, so that run made no ngspice
 run either.
+
+## 2. The demonstration block
+
+`make` now runs the ORFS flow of the demonstration block before sign-off. In the run that
+doc/block.md names (`make BLOCK_CORES=4 CHAR_JOBS=4` on this 8-core machine, the flow given 4
+cores), the flow's six stages took 71 s together, and the whole `make`, with the Liberty
+already built, took 195 s of wall clock. `make test` took 104 s for 312 tests in the same
+session. The flow was not timed on 8 cores, and `taskset -c 0,1 bash .ci/run` was not run
+for this change, so its two-core time is not recorded here yet.

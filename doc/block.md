@@ -1,0 +1,174 @@
+<!-- Written by `python3 -m rfslices.block.report` from build/block after `make block`.
+     Every figure below comes from the run named in section 1. -->
+# rfs_block: the demonstration block
+
+## 1. Design
+
+rfs_block holds 4 words of 4 bits beside sg13g2_stdcell logic, placed and routed by
+the ORFS flow on platform ihp-sg13g2 (`make block`, block/config.mk). Bits 0 to 2 are
+rfs_dice_bit and bit 3 is a column of rfs_plain_bit. Each word is one row: its
+rfs_wl_driver_1, an rfs_tap_edge, the four bit cells and a second rfs_tap_edge, abutted so
+that the word lines run through on Metal3. Each column ends in an rfs_read_port_1 under the
+lowest word, joined to it by abutment on RBL and RBLB. Kit cells decode WA and RA into the
+WL drivers' predecode inputs, drive the four write lines of each column from WE and WD (one
+NAND2 a line, until rfs_write_driver_1 exists) and register DOUT on CLK.
+
+The figures are those of the `make BLOCK_CORES=4 CHAR_JOBS=4` run at commit 33369d5 on this 8-core machine (ORFS NUM_CORES=4; signoff run signoff/rfslices.toml at its end).
+
+## 2. Floorplan
+
+The storage is placed and fixed by block/tapcell.tcl before the kit logic is placed, at
+the places that `python3 -m rfslices.block plan` works out (one word a row, rfs_tap_edge
+at both ends and after every 4 columns as template.toml gives, the read ports two rows
+below). The picture was drawn by KLayout in batch from build/block/6_final.gds
+(`python3 -m rfslices.block.report`); the storage lies left of the middle, between two
+pairs of TopMetal1 straps.
+
+![rfs_block, final layout](img/block.png)
+
+## 3. Contents
+
+The block's instances are counted below by kind, from build/block/6_final.def.
+
+| kind | instances | area (um2) |
+|---|---|---|
+| rfs_dice_bit | 12 | 370.1 |
+| rfs_plain_bit | 4 | 123.4 |
+| rfs_read_port_1 | 4 | 246.8 |
+| rfs_tap_edge | 8 | 29.0 |
+| rfs_wl_driver_1 | 4 | 203.2 |
+| kit fill | 2431 | 8761.7 |
+| kit logic and buffers | 43 | 328.4 |
+| kit register | 4 | 196.0 |
+| kit tie | 4 | 29.0 |
+
+## 4. Area and utilisation
+
+The areas below are the die, the core rows and the cells but fill, from the same DEF
+and the cells' LEF sizes.
+
+| item | value |
+|---|---|
+| die | 19468.5 um2 |
+| core | 100.80 x 102.06 um, 10287.6 um2 |
+| cells but fill | 1525.9 um2 |
+| utilisation | 14.8 % |
+
+The core is far larger than the cells need because the platform's supply ring wants a
+core of about 100 um.
+
+## 5. Flow stage times
+
+Each stage of block/flow.sh ran the ORFS make target of its name; the times are wall
+seconds from build/block/stage-times.tsv.
+
+| stage | seconds | cores |
+|---|---|---|
+| synth | 7 | 4 |
+| floorplan | 10 | 4 |
+| place | 12 | 4 |
+| cts | 7 | 4 |
+| route | 18 | 4 |
+| finish | 17 | 4 |
+| all | 71 | |
+
+## 6. Timing at typ_1p20V_25C
+
+The worst setup path below is OpenSTA's, inside OpenROAD, in the flow's finish stage
+(build/block/reports/6_finish.rpt), at typ_1p20V_25C with the kit's and the project's
+Liberty and the global router's parasitic estimates. OpenRCX cannot extract the block: it
+stops where a wire point lies on two abutted pins of one net (ODB-0391), so RCX_RULES is
+left empty and the flow falls back to those estimates. The clock is 5.0 ns
+(block/rfs_block.sdc).
+
+```
+Startpoint: ra[0] (input port clocked by clk)
+Endpoint: dout[0]$_DFF_P_ (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+
+Fanout     Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------------
+                          0.00    0.00   clock clk (rise edge)
+                          0.00    0.00   clock network delay (propagated)
+                          1.00    1.00 v input external delay
+     1    0.01    0.02    0.01    1.01 v ra[0] (in)
+                                         ra[0] (net)
+                  0.02    0.00    1.01 v input5/A (sg13g2_buf_1)
+     3    0.03    0.09    0.11    1.12 v input5/X (sg13g2_buf_1)
+                                         net4 (net)
+                  0.09    0.00    1.12 v _03_/A (sg13g2_inv_1)
+     2    0.02    0.10    0.11    1.23 ^ _03_/Y (sg13g2_inv_1)
+                                         rpa0 (net)
+                  0.10    0.00    1.23 ^ word2_wl/RPA (rfs_wl_driver_1)
+     6    0.02    0.05    0.13    1.35 ^ word2_wl/RWL (rfs_wl_driver_1)
+                                         rwl2 (net)
+                  0.05    0.00    1.35 ^ word2_bit0/RWL (rfs_dice_bit)
+     1    0.02    0.32    0.26    1.61 ^ word2_bit0/RBL (rfs_dice_bit)
+                                         rbl0 (net)
+                  0.32    0.00    1.61 ^ col0_rp/RBL (rfs_read_port_1)
+     1    0.01    0.08    0.49    2.10 ^ col0_rp/DOUT (rfs_read_port_1)
+                                         q[0] (net)
+                  0.08    0.00    2.10 ^ dout[0]$_DFF_P_/D (sg13g2_dfrbpq_1)
+                                  2.10   data arrival time
+
+                          5.00    5.00   clock clk (rise edge)
+                          0.00    5.00   clock source latency
+     1    0.02    0.00    0.00    5.00 ^ clk (in)
+                                         clk (net)
+                  0.00    0.00    5.00 ^ clkbuf_0_clk/A (sg13g2_buf_4)
+     2    0.02    0.03    0.07    5.08 ^ clkbuf_0_clk/X (sg13g2_buf_4)
+                                         clknet_0_clk (net)
+                  0.03    0.00    5.08 ^ clkbuf_1_0__f_clk/A (sg13g2_buf_4)
+     2    0.01    0.03    0.09    5.16 ^ clkbuf_1_0__f_clk/X (sg13g2_buf_4)
+                                         clknet_1_0__leaf_clk (net)
+                  0.03    0.00    5.16 ^ dout[0]$_DFF_P_/CLK (sg13g2_dfrbpq_1)
+                         -0.10    5.06   clock uncertainty
+                          0.00    5.06   clock reconvergence pessimism
+                         -0.13    4.93   library setup time
+                                  4.93   data required time
+-----------------------------------------------------------------------------
+                                  4.93   data required time
+                                 -2.10   data arrival time
+-----------------------------------------------------------------------------
+                                  2.84   slack (MET)
+```
+
+The same report gives `worst slack max 2.84` and `clk period_min = 2.16 fmax = 462.21`.
+
+## 7. Taps and sign-off
+
+The bit cells are tapless. After placement the flow measures, on build/block/3_place.def,
+how far each bit cell's farthest point lies from the ntap1 and ptap1 of the nearest
+rfs_tap_edge in its row (`python3 -m rfslices.block taps`), against LU.a and LU.b:
+
+```
+taps: 16 bit cells; farthest point 16.51 um from an ntap1 (LU.a 20 um), 16.505 um from a ptap1 (LU.b 20 um)
+```
+
+signoff's early run judges no tap rule on ihp-sg13g2, whose cells are self-tied (its
+placement check answers 'an early run judges only taps, and this kit needs none'), so this
+measurement stands in for it before routing. After routing, signoff's `routed` check runs
+the kit's DRC deck with its extra rules (LU.a among them) on the block's GDS, and LVS. Its
+items in the last `signoff run signoff/rfslices.toml` were:
+
+uses/rfs_dice_bit: as now drawn; uses/rfs_plain_bit: as now drawn; uses/rfs_read_port_1: as now drawn; uses/rfs_tap_edge: as now drawn; uses/rfs_wl_driver_1: as now drawn; lvs: 866 devices match; drc/KLayout: no violation.
+
+## 8. Special cases
+
+- Word lines, and the read lines between bit cells and read port, have every pin inside
+  the storage and are joined by abutment alone. They are made special nets in
+  block/tapcell.tcl so that the routers leave them: routed as ordinary nets, they were
+  joined again by detours through the read ports and by off-grid accesses to the WL
+  drivers' outputs, which broke M2.b and the 5 nm grid. The write lines and RE reach kit
+  cells and a port, and are routed as ordinary nets.
+- The nets through abutted slices are dont-touch from the floorplan on, because a buffer
+  on one would short its two halves through the abutted pins.
+- Two bit cells of different words abutted in a row short their word lines; the test
+  tests/test_block.py::test_two_words_abutted_in_one_row_fail_lvs shows signoff's lvs
+  failing on such a row.
+- The platform's TopMetal1 straps come every 37.8 um with via stacks to the Metal1 rails,
+  which shorted the rails to the slices' Metal2 and Metal3 lines; block/pdn.tcl places one
+  strap pair each side of the storage instead.
+- Tracks come from sg13g2_tech.lef (Metal2 0.48 um, Metal3 0.42 um) through
+  block/tracks.tcl, because the platform's make_tracks.tcl swaps the two pitches.
