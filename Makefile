@@ -25,6 +25,8 @@ CELLS := $(SLICES) $(ARRAYS)
 LIB_CELLS := $(shell $(PYTHON) -m rfslices cells liberty)
 CORNERS := $(shell $(PYTHON) -m rfslices cells corners)
 TYP := $(firstword $(CORNERS))
+# parallel ngspice runs of the characteriser, one thread each; the Liberty does not depend on it
+CHAR_JOBS ?= $(shell nproc)
 
 SRC := template.toml $(wildcard rfslices/*.py rfslices/slices/*.py rfslices/magic/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -74,14 +76,14 @@ build/lef/%.lef: build/gds/%.gds rfslices/lef.py
 
 # ---------------------------------------------------------------------------- timing views
 # Liberty at every corner from the project's ngspice runs on `signoff extract`'s netlists; one
-# characteriser run for all corners, its pool sized by nproc.
+# characteriser run for all corners, its pool sized by CHAR_JOBS.
 build/extracted/%.spice: build/gds/%.gds $(wildcard cells/*/*.cdl)
 	$(SIGNOFF) extract $(CONFIG) $*
 
 lib: $(BUILT_LIB)
 
 $(BUILT_LIB) &: $(EXTRACTED) $(CHAR_SRC)
-	$(PYTHON) -m rfslices.characterise --corner all --cells $(LIB_CELLS) --out 'build/lib/{corner}/rfslices.lib'
+	$(PYTHON) -m rfslices.characterise --corner all --cells $(LIB_CELLS) --out 'build/lib/{corner}/rfslices.lib' --jobs $(CHAR_JOBS)
 
 # specify blocks from the typical Liberty
 verilog: $(BUILT_V)
@@ -115,7 +117,7 @@ update-views: views
 doc: build/doc/template.md build/doc/comparison.md
 
 # ---------------------------------------------------------------------------- sign-off
-signoff: views
+signoff: views block
 	$(SIGNOFF) run $(CONFIG)
 
 extract: views
@@ -127,3 +129,23 @@ test: $(VENV)/pytest-$(PYTEST_VERSION).stamp | tools
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------- demonstration block
+# ORFS places and routes every row cell beside kit logic (block/config.mk); signoff's
+# `routed` check reads build/block/6_final.odb and 6_final.gds.
+BLOCK_CELLS := rfs_dice_bit rfs_plain_bit rfs_tap_edge rfs_wl_driver_1 rfs_read_port_1
+BLOCK_VIEWS := $(BLOCK_CELLS:%=lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) $(wildcard lib/*/rfslices.lib)
+BLOCK_CORES ?= $(shell nproc)
+
+.PHONY: block
+block: build/block/6_final.gds
+
+build/block-plan/storage.tcl: $(wildcard rfslices/block/*.py) rfslices/taps.py rfslices/tiler.py template.toml block/rfs_block.v $(BLOCK_CELLS:%=lef/%.lef)
+	$(PYTHON) -m rfslices.block plan --out $@
+
+build/block-plan/row_cells.v: $(wildcard rfslices/block/*.py) $(BLOCK_CELLS:%=lef/%.lef) $(wildcard lib/*/rfslices.lib)
+	$(PYTHON) -m rfslices.block stubs --out $@
+
+build/block/6_final.gds build/block/6_final.odb &: build/block-plan/storage.tcl build/block-plan/row_cells.v $(BLOCK_VIEWS) $(wildcard block/*)
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set (the ORFS flow folder)"; exit 1; }
+	PYTHON=$(PYTHON) block/flow.sh $(BLOCK_CORES)
