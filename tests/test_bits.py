@@ -285,3 +285,35 @@ def test_constraints_read_in_seconds(tmp_path):
     found = {label: value for label, _, _, value in standin.items(probe, lib)}
     assert found["pulse_1"] == pytest.approx(0.2e-9)
     assert found["setup_WBLa_rise"] == pytest.approx(0.19e-9) and found["hold_WBLa_fall"] == pytest.approx(-0.09e-9)
+
+
+# ---------------------------------------------------------------------------- datasheet figures
+def _column_figures(rbl_rise, rblb_rise):
+    f = {"column_rbl_rise_delay": rbl_rise, "column_rblb_rise_delay": rblb_rise,
+         "column_rbl_fall_delay": 3e-10, "column_rblb_fall_delay": 2.5e-10,
+         "column_rbl_rise_slew": 1e-10, "column_rblb_rise_slew": 1e-10, "column_rbl_fall_slew": 1e-10,
+         "column_rblb_fall_slew": 1e-10, "column_rbl_load": 5.3e-14, "column_rblb_load": 5.5e-14}
+    return {TYP: {"b1": {"figures": f, "runs": 30, "folder": "build/characterise/x"}}}
+
+
+@pytest.mark.parametrize("rises", [(7e-10, 6e-10), (6e-10, 7e-10)])
+def test_column_ratio_is_slowest_rise_over_fastest_fall(tmp_path, rises):
+    enable = LATCH_LIB.replace('capacitance : 0.002; }', '''capacitance : 0.002;
+      timing () { related_pin : "RWL"; timing_sense : positive_unate; timing_type : three_state_enable;
+        cell_rise (d) { index_1 ("0.0966"); index_2 ("0.065"); values ("0.72"); }
+        cell_fall (d) { index_1 ("0.0966"); index_2 ("0.065"); values ("0.34"); } }
+    }''')
+    (tmp_path / "t.lib").write_text(enable)
+    libs = {TYP: libread.read(tmp_path / "t.lib")}
+    row = datasheet._column("b1", libs, _column_figures(*rises))[2]
+    assert "| 2.80 |" in row and "720.0 / 340.0" in row
+
+
+def test_datasheet_asking_for_unwritten_figures_fails(tmp_path):
+    (tmp_path / "t.lib").write_text(LATCH_LIB)
+    libs = {TYP: libread.read(tmp_path / "t.lib")}
+    lef = tmp_path / "b1.lef"
+    lef.write_text("MACRO b1\n  SIZE 8.16 BY 3.78 ;\n  PIN WWL\n    DIRECTION INPUT ;\n    PORT\n      LAYER Metal3 ;\n    END\n  END WWL\nEND b1\n")
+    source = "{{function}} {{pins}} {{size}} {{layout}} {{timing}} {{power}} {{column}}"
+    with pytest.raises(datasheet.DatasheetError, match="did not write"):
+        datasheet.render("b1", source, libs, lef, "img/b1.png", "", 0.48, {})
