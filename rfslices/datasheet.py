@@ -205,7 +205,7 @@ def _runs(name: str, figures: dict) -> list:
 def _power(name: str, libs: dict) -> list:
     load = LOAD_PF.get(name, LOAD_PF_DEFAULT)
     if not next(iter(libs.values()))[name].pins:
-        return ["The slice has no device, so no leakage or internal energy."]
+        return ["The slice has no transistor, so the Liberty gives it no leakage and no internal energy."]
     rows = ["| corner | leakage, mean over states (nW) | leakage, least and greatest (nW) | internal energy, rise + fall, by arc (fJ) |",
             "|---|---|---|---|"]
     for corner, cells in libs.items():

@@ -49,7 +49,7 @@ rfs_wl_driver_1 is sized. `signoff run signoff/rfslices.toml` prints the figures
 
 The slice has no timing arc.
 
-The slice has no device, so no leakage or internal energy.
+The slice has no transistor, so the Liberty gives it no leakage and no internal energy.
 
 ## 6. SET figures
 
