@@ -32,3 +32,25 @@ spacing_dice_bit bench). Its stage times are these.
 
 The spacing bench measures the layout and simulates nothing, so that run made no ngspice
 run either.
+
+The third run was made at commit 9fdb509 (the bit cells and rfs_tap_edge in the Liberty at
+three corners, with the word-line driver, their Verilog models and datasheets). It is the
+first run that characterises in CI. Its stage times are these.
+
+| stage | time (s) |
+|---|---|
+| test (`make test`, 286 tests, venv and pytest included) | 55 |
+| make (`make -j2`: views with the characterisation of four cells, then signoff) | 598 |
+| signoff checks (logic 224 s, arcs 185 s, spec 109 s, abutment 51 s, drc 21 s; run in parallel) | within make |
+| whole run (wall clock) | 653 |
+
+The project's own ngspice runs, from build/sim-ledger.tsv of the clone, are these.
+
+| stage | ngspice runs | core-minutes |
+|---|---|---|
+| test | 14 | 0.4 |
+| make (characterisation 255 runs and 11.5 core-minutes; the stand-in constraint benches the rest) | 273 | 11.9 |
+
+The characterisation took 3.7 core-minutes for rfs_dice_bit, 2.4 for rfs_plain_bit and 5.4 for
+rfs_wl_driver_1 over the three corners. Signoff's own simulations in logic and arcs are not in
+the ledger; their wall time is given above.
