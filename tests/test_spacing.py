@@ -12,7 +12,7 @@ from rfslices.see.spacing import SpacingError, pair_spacing
 
 # layers (layer, datatype)
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-     "Metal2": (10, 0), "M1text": (8, 25), "M2text": (10, 25)}
+     "Metal2": (10, 0), "M1text": (8, 25), "M2text": (10, 25), "pSD": (14, 0)}
 
 
 def um(v):
@@ -148,3 +148,68 @@ def test_netlist_must_hold_each_node(tmp_path):
     empty.write_text("* nothing here\n")
     with pytest.raises(SpacingError, match="no element lines"):
         pair_spacing(gds, "t", [("A", "B")], empty)
+
+
+# ----------------------------------------------------------------------------
+# junction spacing of every two nodes in both stored values
+# ----------------------------------------------------------------------------
+def two_junction_layout(tmp_path, places=((0, "A"), (2.0, "B"))):
+    """A and B each own an n+ diffusion (y 0) and a p+ one under pSD (y 3): A's at x 0,
+    B's at x 2.0, so n+ to n+ and p+ to p+ are 1.5 um; A's n+ to B's p+ is
+    sqrt(1.5^2 + 2.5^2) = 2.9155 um; B's n+ to A's p+ the same."""
+    shapes, labels = [], []
+    for x, name in places:
+        s, t = node(x, 0, name)
+        shapes += s
+        labels += t
+        shapes += [("Activ", x, 3.0, x + 0.5, 3.5), ("pSD", x - 0.1, 2.9, x + 0.6, 3.6),
+                   ("Cont", x + 0.17, 3.17, x + 0.33, 3.33), ("Metal1", x + 0.12, 0.12, x + 0.38, 3.38)]
+    return write(tmp_path / "t.gds", shapes, labels)
+
+
+def test_word_spacing_takes_the_sensitive_junctions(tmp_path):
+    gds = two_junction_layout(tmp_path)
+    same = spacing.word_spacing(gds, "t", ["A", "B"], "11")
+    assert same[("A", "B", 1)] == pytest.approx(1.5, abs=1e-3)     # n+ to n+
+    assert same[("A", "B", 0)] == pytest.approx(1.5, abs=1e-3)     # p+ to p+
+    mixed = spacing.word_spacing(gds, "t", ["A", "B"], "10")
+    assert mixed[("A", "B", 1)] == pytest.approx(math.hypot(1.5, 2.5), abs=1e-3)
+    assert mixed["min"] == pytest.approx(math.hypot(1.5, 2.5), abs=1e-3)
+
+
+def test_word_spacing_least_in_both_orders(tmp_path):
+    # A-B 1.5 um, C 4.0 um to the right of B: the least is A-B whichever order the nodes come
+    gds = two_junction_layout(tmp_path, ((0, "A"), (2.0, "B"), (6.5, "C")))
+    one = spacing.word_spacing(gds, "t", ["A", "B", "C"], "111")
+    two = spacing.word_spacing(gds, "t", ["C", "B", "A"], "111")
+    assert one["min"] == two["min"] == pytest.approx(1.5, abs=1e-3)
+    assert one[("B", "C", 1)] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_word_spacing_missing_junction_or_garbled_word_fails(tmp_path):
+    gds = layout(tmp_path, [(0, 0, "A"), (2, 0, "B")])
+    with pytest.raises(SpacingError, match="no p\\+ diffusion"):
+        spacing.word_spacing(gds, "t", ["A", "B"], "10")
+    with pytest.raises(SpacingError, match="not one 0 or 1"):
+        spacing.word_spacing(gds, "t", ["A", "B"], "1x")
+    with pytest.raises(SpacingError, match="not one 0 or 1"):
+        spacing.word_spacing(gds, "t", ["A", "B"], "101")
+    assert spacing.main([str(gds), "t", "--nodes", "A,B"]) == 2
+    assert spacing.main([str(gds), "t", "--nodes", "A,B", "--word", "10"]) == 1
+
+
+def test_dice_bit_twelve_junction_distances(tmp_path, capsys):
+    # Each same-value pair's n+ drains lie in different strips and its p+ drains too, so
+    # every same-value figure is longer than the 1.80 um of any diffusion; the adjacent pairs
+    # X1/X4 and X2/X3 are the nearest, n+ of one node to p+ of the other.
+    from rfslices.slices import dice_bit
+    gds = dice_bit.build(template.load()).write(tmp_path / "rfs_dice_bit.gds")
+    assert spacing.main([str(gds), "rfs_dice_bit", "--nodes", "X1,X2,X3,X4", "--word", "1010"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert len(out) == 13
+    least = min(float(v) for k, v in out.items() if k != "pair_min_um")
+    assert float(out["pair_min_um"]) == least
+    for name in ("pair_x1_x4_s1_um", "pair_x1_x4_s0_um", "pair_x2_x3_s1_um", "pair_x2_x3_s0_um"):
+        assert float(out[name]) == pytest.approx(least, abs=1e-3)
+    for name in ("pair_x1_x3_s1_um", "pair_x2_x4_s0_um"):
+        assert float(out[name]) > 1.80

@@ -20,6 +20,9 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
 }
+# p+ diffusion lies under pSD; the rest of Activ is n+
+PSD = (14, 0)
+
 # label purposes: text and pin
 TEXTS = {"Metal1": ((8, 25), (8, 2)), "Metal2": ((10, 25), (10, 2)), "Metal3": ((30, 25), (30, 2))}
 
@@ -35,6 +38,12 @@ def _layer(ly, ld):
 
 def node_diffusions(gds, cell: str, nodes) -> dict:
     """{node: Region of its source/drain diffusion (dbu)} found by connectivity."""
+    return {n: parts["all"] for n, parts in node_junctions(gds, cell, nodes).items()}
+
+
+def node_junctions(gds, cell: str, nodes) -> dict:
+    """{node: {'all', 'n', 'p': Region (dbu)}}: a node's source/drain diffusion, and its n+
+    and p+ parts split by pSD."""
     # source/drain diffusion up to Metal3, where the cells route their nodes
     ly, top = read_cell(gds, cell, SpacingError)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
@@ -53,6 +62,7 @@ def node_diffusions(gds, cell: str, nodes) -> dict:
             t = l2n.make_text_layer(_layer(ly, ld), f"{metal}_t{i}")
             l2n.connect(reg[metal], t)
 
+    psd = db.Region(db.RecursiveShapeIterator(ly, top, _layer(ly, PSD)))
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(cell)
     if circuit is None:
@@ -67,7 +77,8 @@ def node_diffusions(gds, cell: str, nodes) -> dict:
         region = l2n.shapes_of_net(nets[0], sd, True)
         if region.is_empty():
             raise SpacingError(f"{cell}: node {node} reaches no source/drain diffusion")
-        out[node] = region.merged()
+        region = region.merged()
+        out[node] = {"all": region, "n": region - psd, "p": region & psd}
     return out
 
 
@@ -135,14 +146,63 @@ def pair_spacing(gds, cell: str, pairs, netlist=None) -> dict:
     return out
 
 
+def word_spacing(gds, cell: str, nodes, word: str, netlist=None) -> dict:
+    """{(a, b, value): um} for every two nodes in a stored 1 (`word`, one level a node) and a
+    stored 0 (its complement), between exactly the junctions that each level makes
+    sensitive: n+ of a node at 1, p+ of a node at 0. 'min' holds the least."""
+    nodes = list(nodes)
+    if len(nodes) < 2:
+        raise SpacingError("a word needs two nodes or more")
+    if len(word) != len(nodes) or set(word) - {"0", "1"}:
+        raise SpacingError(f"word {word!r} is not one 0 or 1 for each of {len(nodes)} nodes")
+    if netlist is not None:
+        nets = netlist_nets(netlist)
+        missing = [n for n in nodes if n.upper() not in nets]
+        if missing:
+            raise SpacingError(f"netlist {netlist} has no net {', '.join(missing)}")
+    parts = node_junctions(gds, cell, nodes)
+    out = {}
+    for value in (1, 0):
+        level = {n: int(c) if value else 1 - int(c) for n, c in zip(nodes, word)}
+        for i, a in enumerate(nodes):
+            for b in nodes[i + 1:]:
+                ja, jb = ("n" if level[a] else "p"), ("n" if level[b] else "p")
+                for node, j in ((a, ja), (b, jb)):
+                    if parts[node][j].is_empty():
+                        raise SpacingError(f"{cell}: node {node} has no {j}+ diffusion")
+                out[(a, b, value)] = min_distance(parts[a][ja], parts[b][jb])
+    out["min"] = min(v for k, v in out.items())
+    return out
+
+
 def main(argv=None) -> int:
     """Prints pair_A_B_um for each pair and pair_min_um; exit 1 when it cannot measure, 2 on a bad --pair."""
     ap = argparse.ArgumentParser(prog="python3 -m rfslices.see.spacing", description=__doc__.split("\n")[0])
     ap.add_argument("gds")
     ap.add_argument("cell")
-    ap.add_argument("--pair", action="append", required=True, help="two node labels, A,B")
+    ap.add_argument("--pair", action="append", help="two node labels, A,B: any diffusion")
+    ap.add_argument("--nodes", help="storage node labels, A,B,C,..., for --word")
+    ap.add_argument("--word", help="their levels in a stored 1, e.g. 1010: every two nodes "
+                    "in both stored values, on the junctions that the levels make sensitive")
     ap.add_argument("--netlist", help="extracted netlist that must hold each node as a net")
     args = ap.parse_args(argv)
+    if bool(args.nodes) != bool(args.word) or bool(args.pair) == bool(args.nodes):
+        print("spacing: give --pair A,B (repeatable), or --nodes with --word", file=sys.stderr)
+        return 2
+    if args.nodes:
+        nodes = args.nodes.split(",")
+        if not all(nodes):
+            print(f"spacing: --nodes {args.nodes!r} has an empty label", file=sys.stderr)
+            return 2
+        try:
+            res = word_spacing(args.gds, args.cell, nodes, args.word, args.netlist)
+        except SpacingError as exc:
+            print(f"spacing: {exc}", file=sys.stderr)
+            return 1
+        for (a, b, value), um in ((k, v) for k, v in res.items() if k != "min"):
+            print(f"pair_{a.lower()}_{b.lower()}_s{value}_um = {um:.4f}")
+        print(f"pair_min_um = {res['min']:.4f}")
+        return 0
     pairs = []
     for text in args.pair:
         parts = text.split(",")
