@@ -15,7 +15,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEDGER = ROOT / "build" / "sim-ledger.tsv"
+# CI names one ledger for the project and the copies that signoff plants faults in.
+LEDGER = Path(os.environ.get("RFSLICES_LEDGER") or ROOT / "build" / "sim-ledger.tsv")
 LIMITS = ROOT / "signoff" / "rfslices.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 
@@ -164,6 +165,15 @@ def run_bench(deck: Path | str, cells, corner: Corner, folder: Path | str, want=
         if not Path(path).is_file():
             raise SpiceError(f"{path} does not exist")
         files[name] = Path(path).read_text()
+    return run_files(src, files, folder, want, timeout)
+
+
+def run_files(deck: Path | str, files: dict, folder: Path | str, want=(), timeout: int = 600) -> dict:
+    """Runs a plain deck with the files it includes, {name: text}, laid beside it."""
+    src = Path(deck)
+    if not src.is_file():
+        raise SpiceError(f"bench {src} does not exist")
+    text = src.read_text()
     for name in files:
         if f".include {name}" not in text:
             raise SpiceError(f"{src.name} does not include {name}")

@@ -18,6 +18,13 @@ NODES = ("X1", "X2", "X3", "X4")
 # same-value pairs (a stored 1 is X1..X4 = 1, 0, 1, 0)
 SENSITIVE_PAIRS = (("X1", "X3"), ("X2", "X4"))
 
+# declared sensitive (pair, stored value): the same-value pairs in both values, and each
+# adjacent pair in the value that drives both its nodes towards the other word
+SENSITIVE_CASES = (
+    ("X1", "X3", 1), ("X2", "X4", 1), ("X1", "X3", 0), ("X2", "X4", 0),
+    ("X1", "X4", 1), ("X2", "X3", 1), ("X1", "X2", 0), ("X3", "X4", 0),
+)
+
 # device sizes (um)
 SIZES = {
     "storage_n_w": 0.40,

@@ -1,0 +1,76 @@
+* set_strike.sp: one strike on an extracted bit cell in its column
+* ----------------------------------------------------------------------------
+* set_strike.sp        strike bench, one case, one charge
+* ----------------------------------------------------------------------------
+* case.inc, written for each run by rfslices/see/strike.py, holds the cell instance xdut,
+* its stored word (the driver data d_*, the opposite word as .nodeset), the read state,
+* the column loads, the strike sources and the measures of the storage nodes.
+.include corner.inc
+.include cell.spice
+
+* ----------------------------------------------------------------------------
+* Defaults, overridden by case.inc
+* ----------------------------------------------------------------------------
+.param q_fc     = 0
+.param t_strike = 1.8n
+.param rwl_on   = 0
+.param d_a = 1  d_c = 1  d_bb = 0  d_bd = 0
+.param c_wbla = 0  c_wblc = 0  c_wblbb = 0  c_wblbd = 0  c_rbl = 0  c_rblb = 0
+
+* write-line drivers: one inverter a line, the device sizes of sg13g2_inv_2
+.param wn_drv = 1.48u  wp_drv = 2.24u  l_drv = 0.13u
+.include case.inc
+
+vdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Write: the lines carry the word from 0.1 ns, WWL is high 0.3..1.1 ns, the
+* lines return high (idle) at 1.3 ns
+* ----------------------------------------------------------------------------
+vina  ina  0 pwl(0 0 0.1n 0 0.14n {(1-d_a)*vdd}  1.3n {(1-d_a)*vdd}  1.34n 0)
+vinc  inc  0 pwl(0 0 0.1n 0 0.14n {(1-d_c)*vdd}  1.3n {(1-d_c)*vdd}  1.34n 0)
+vinbb inbb 0 pwl(0 0 0.1n 0 0.14n {(1-d_bb)*vdd} 1.3n {(1-d_bb)*vdd} 1.34n 0)
+vinbd inbd 0 pwl(0 0 0.1n 0 0.14n {(1-d_bd)*vdd} 1.3n {(1-d_bd)*vdd} 1.34n 0)
+
+* line drivers
+xna  wbla  ina  0   0   sg13_lv_nmos w={wn_drv} l={l_drv}
+xpa  wbla  ina  vdd vdd sg13_lv_pmos w={wp_drv} l={l_drv}
+xnc  wblc  inc  0   0   sg13_lv_nmos w={wn_drv} l={l_drv}
+xpc  wblc  inc  vdd vdd sg13_lv_pmos w={wp_drv} l={l_drv}
+xnbb wblbb inbb 0   0   sg13_lv_nmos w={wn_drv} l={l_drv}
+xpbb wblbb inbb vdd vdd sg13_lv_pmos w={wp_drv} l={l_drv}
+xnbd wblbd inbd 0   0   sg13_lv_nmos w={wn_drv} l={l_drv}
+xpbd wblbd inbd vdd vdd sg13_lv_pmos w={wp_drv} l={l_drv}
+
+vwwl  wwl  0 pwl(0 0 0.3n 0 0.34n {vdd} 1.1n {vdd} 1.14n 0)
+vrwl  rwl  0 {rwl_on*vdd}
+vrwlb rwlb 0 {(1-rwl_on)*vdd}
+
+* ----------------------------------------------------------------------------
+* The column: 15 idle cells on each line, as measured by set_load.sp
+* ----------------------------------------------------------------------------
+cwbla  wbla  0 {c_wbla}
+cwblc  wblc  0 {c_wblc}
+cwblbb wblbb 0 {c_wblbb}
+cwblbd wblbd 0 {c_wblbd}
+crbl   rbl   0 {c_rbl}
+crblb  rblb  0 {c_rblb}
+
+* read-line holders, the device sizes of rfs_read_port_1's schematic
+xhna  ha  rbl  0   0   sg13_lv_nmos w=0.5u  l=0.13u
+xhpa  ha  rbl  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
+xhnka rbl ha   0   0   sg13_lv_nmos w=0.15u l=1.0u
+xhpka rbl ha   vdd vdd sg13_lv_pmos w=0.15u l=1.0u
+xhnb  hb  rblb 0   0   sg13_lv_nmos w=0.3u  l=0.13u
+xhpb  hb  rblb vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
+xhnkb rblb hb  0   0   sg13_lv_nmos w=0.15u l=1.0u
+xhpkb rblb hb  vdd vdd sg13_lv_pmos w=0.15u l=1.0u
+
+* A corner at the check 10 ps before the strike puts a time point there, so stored_ok is
+* not interpolated across the strike's rise.
+vmark mark 0 pwl(0 0 {t_strike-10p} 0 {t_strike-9p} 1)
+rmark mark 0 1k
+
+* The step limit keeps the 10 ps rise of the strike resolved around its breakpoint.
+.tran 20p {t_strike+5.02n}
+.end
