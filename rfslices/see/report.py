@@ -1,0 +1,223 @@
+# ----------------------------------------------------------------------------
+# report.py            SET rows and the study's tables
+# ----------------------------------------------------------------------------
+"""The SET study's stretch rows, and doc/set-study.md's tables from signoff's values.csv."""
+from __future__ import annotations
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+from . import let as letconv
+from . import search
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+ROWS = ROOT / "signoff" / "rfslices.set.toml"
+VALUES = ROOT / "build" / "signoff" / "rfslices" / "spec" / "values.csv"
+DOC = ROOT / "doc" / "set-study.md"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+BENCHES = {"rfs_dice_bit": "set_dice_bit", "rfs_plain_bit": "set_plain_bit"}
+SPACING = "spacing_dice_bit"
+STORAGE = ("x1", "x2", "x3", "x4")
+
+
+class ReportError(RuntimeError):
+    """values.csv lacks a figure that a table needs, or a table marker is missing."""
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+def rows_text(cases: dict) -> str:
+    """One stretch row for each printed figure of each case; cases {bench: [case names]}."""
+    out = ["# ----------------------------------------------------------------------------",
+           "# rfslices.set.toml    SET figures of every case, as rows",
+           "# ----------------------------------------------------------------------------",
+           "# Written by `python3 -m rfslices.see.report rows`: signoff keeps a figure in",
+           "# spec/values.csv only under a row, so each case's charge, LET and flip has a",
+           "# stretch row that gates nothing. The locked rows judge the cells.", ""]
+    for bench, names in cases.items():
+        for name in names:
+            for figure, unit in ((f"q_{name}_fc", "fC"), (f"let_{name}", "MeV cm2/mg"), (f"flip_{name}", "")):
+                out += ["[[spec]]", f'name = "{bench}.{figure}"', f'figure = "{bench}.{figure}"',
+                        f'unit = "{unit}"', "stretch = true", ""]
+    for a, b in ((a, b) for i, a in enumerate(STORAGE) for b in STORAGE[i + 1:]):
+        for value in (1, 0):
+            figure = f"pair_{a}_{b}_s{value}_um"
+            out += ["[[spec]]", f'name = "{SPACING}.{figure}"', f'figure = "{SPACING}.{figure}"',
+                    'unit = "um"', "stretch = true", ""]
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------
+# values.csv
+# ----------------------------------------------------------------------------
+def read_values(path: Path | str) -> dict:
+    """{(row, corner): value} of signoff's spec/values.csv."""
+    p = Path(path)
+    if not p.is_file():
+        raise ReportError(f"{p} does not exist: run `make` (signoff run) first")
+    out = {}
+    with p.open(newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ReportError(f"{p} is not signoff's values.csv (row, where, value)")
+        for line in reader:
+            try:
+                out[(line["row"], line["where"])] = float(line["value"])
+            except ValueError as exc:
+                raise ReportError(f"{p}: {line['row']} at {line['where']} is {line['value']!r}") from exc
+    return out
+
+
+def _get(values: dict, row: str, corner: str) -> float:
+    if (row, corner) not in values:
+        raise ReportError(f"values.csv has no {row} at {corner}")
+    return values[(row, corner)]
+
+
+def _charge(values, bench, name, corner) -> str:
+    q = _get(values, f"{bench}.q_{name}_fc", corner)
+    flipped = _get(values, f"{bench}.flip_{name}", corner)
+    return f"{q:.4g}" if flipped else f"> {search.BOUND:g}"
+
+
+def _let(values, bench, name, corner) -> str:
+    x = _get(values, f"{bench}.let_{name}", corner)
+    flipped = _get(values, f"{bench}.flip_{name}", corner)
+    return f"{x:.3g}" if flipped else f"> {x:.3g}"
+
+
+def case_names(values: dict, bench: str) -> list:
+    names = {m.group(1) for (row, _c) in values
+             for m in [re.fullmatch(rf"{bench}\.q_(.+)_fc", row)] if m}
+    return sorted(names)
+
+
+def _split(name: str):
+    m = re.fullmatch(r"(.+)_s([01])_rwl([01])", name)
+    return (m.group(1), int(m.group(2)), int(m.group(3))) if m else None
+
+
+JUNCTION = {1: "n+", 0: "p+"}
+
+
+def table_cells(values: dict) -> str:
+    """Both cells side by side: each struck net, stored value and read state, critical
+    charge (fC) at the three corners."""
+    lines = ["| cell | net | stored | RWL | junction | " + " | ".join(f"fC {c}" for c in CORNERS)
+             + " | LET typ |", "|---" * (6 + len(CORNERS)) + "|"]
+    for cell, bench in BENCHES.items():
+        for name in case_names(values, bench):
+            parts = _split(name)
+            if parts is None:
+                continue
+            net, value, rwl = parts
+            lines.append(f"| {cell} | {net.upper()} | {value} | {'on' if rwl else 'off'} | "
+                         f"{_junction(values, bench, name)} | "
+                         + " | ".join(_charge(values, bench, name, c) for c in CORNERS)
+                         + f" | {_let(values, bench, name, CORNERS[0])} |")
+    return "\n".join(lines)
+
+
+def _junction(values, bench, name) -> str:
+    """The struck junction, from the case's charge and LET at typ: Q / LET is 10.37 x dx."""
+    q = _get(values, f"{bench}.q_{name}_fc", CORNERS[0])
+    x = _get(values, f"{bench}.let_{name}", CORNERS[0])
+    dx = q / (x * letconv.fc_per_um(1.0))
+    dx_n = _get(values, f"{bench}.dx_n_um", CORNERS[0])
+    dx_p = _get(values, f"{bench}.dx_p_um", CORNERS[0])
+    return "n+" if abs(dx - dx_n) < abs(dx - dx_p) else "p+"
+
+
+def table_summary(values: dict) -> str:
+    """The figures the locked rows judge, at each corner."""
+    rows = (("rfs_dice_bit", "set_dice_bit.single_qcrit_min_fc", "least single-node critical charge", "fC"),
+            ("rfs_dice_bit", "set_dice_bit.single_let_min", "least single-node LET", "MeV cm2/mg"),
+            ("rfs_dice_bit", "set_dice_bit.pair_qcrit_max_fc", "greatest critical charge of a declared sensitive pair", "fC"),
+            ("rfs_dice_bit", "set_dice_bit.pair_qcrit_min_fc", "least critical charge of a pair", "fC"),
+            ("rfs_plain_bit", "set_plain_bit.single_qcrit_min_fc", "least critical charge", "fC"),
+            ("rfs_plain_bit", "set_plain_bit.single_let_min", "least LET that flips it", "MeV cm2/mg"))
+    lines = ["| cell | figure | unit | " + " | ".join(CORNERS) + " |", "|---" * (3 + len(CORNERS)) + "|"]
+    for cell, row, words, unit in rows:
+        lines.append(f"| {cell} | {words} | {unit} | "
+                     + " | ".join(f"{_get(values, row, c):.4g}" for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def table_pairs(values: dict) -> str:
+    """Each (pair, value): the junctions struck, their distance and the flip charge."""
+    lines = ["| pair | stored | junctions | distance (um) | " + " | ".join(f"fC {c}" for c in CORNERS)
+             + " | sensitive |", "|---" * (5 + len(CORNERS)) + "|"]
+    bench = BENCHES["rfs_dice_bit"]
+    for i, a in enumerate(STORAGE):
+        for b in STORAGE[i + 1:]:
+            for value in (1, 0):
+                name = f"pair_{a}_{b}_s{value}"
+                word = dict(zip(STORAGE, (1, 0, 1, 0) if value else (0, 1, 0, 1)))
+                um = _get(values, f"{SPACING}.pair_{a}_{b}_s{value}_um", CORNERS[0])
+                flips = [_get(values, f"{bench}.flip_{name}", c) for c in CORNERS]
+                lines.append(f"| {a.upper()}/{b.upper()} | {value} | {JUNCTION[word[a]]} / {JUNCTION[word[b]]} | "
+                             f"{um:.3f} | " + " | ".join(_charge(values, bench, name, c) for c in CORNERS)
+                             + f" | {'yes' if all(flips) else 'no' if not any(flips) else 'at some corners'} |")
+    lines.append("")
+    return "\n".join(lines[:-1])
+
+
+TABLES = {"summary": table_summary, "cells": table_cells, "pairs": table_pairs}
+
+
+def fill(doc: str, values: dict) -> str:
+    """The document with each block between `<!-- table:NAME -->` and `<!-- end -->` rewritten."""
+    out = doc
+    for name, make in TABLES.items():
+        pattern = re.compile(rf"(<!-- table:{name} -->\n).*?(\n<!-- end -->)", re.S)
+        if not pattern.search(out):
+            raise ReportError(f"the document has no block <!-- table:{name} --> ... <!-- end -->")
+        out = pattern.sub(lambda m: m.group(1) + make(values) + m.group(2), out)
+    return out
+
+
+def main(argv=None) -> int:
+    """rows: writes the stretch rows; doc: fills the tables; check: compares them."""
+    ap = argparse.ArgumentParser(prog="python3 -m rfslices.see.report", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("rows")
+    p.add_argument("--cases", nargs=2, action="append", metavar=("BENCH", "FILE"), required=True,
+                   help="a bench and a file of its case names (strike.py --list)")
+    p.add_argument("--out", default=str(ROWS))
+    for cmd in ("doc", "check"):
+        p = sub.add_parser(cmd)
+        p.add_argument("--values", default=str(VALUES))
+        p.add_argument("--doc", default=str(DOC))
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "rows":
+            cases = {}
+            for bench, path in args.cases:
+                names = [l.strip() for l in Path(path).read_text().splitlines() if l.strip()]
+                if not names:
+                    raise ReportError(f"{path} names no case")
+                cases[bench] = names
+            Path(args.out).write_text(rows_text(cases))
+            return 0
+        values = read_values(args.values)
+        doc = Path(args.doc).read_text()
+        new = fill(doc, values)
+        if args.cmd == "doc":
+            Path(args.doc).write_text(new)
+            return 0
+        if new != doc:
+            print(f"report: the tables of {args.doc} differ from {args.values}", file=sys.stderr)
+            return 1
+        print(f"report: the tables of {args.doc} equal {args.values}")
+        return 0
+    except ReportError as exc:
+        print(f"report: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
