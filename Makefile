@@ -36,7 +36,7 @@ DS_CELLS := $(foreach c,$(LIB_CELLS),$(if $(wildcard cells/$(c)/datasheet.md),$(
 BUILT_DS := $(DS_CELLS:%=build/datasheets/%.md)
 CHAR_SRC := $(wildcard rfslices/characterise/*.py) rfslices/spice.py signoff/rfslices.limits.toml
 
-.PHONY: all views gds lef lib verilog datasheets update-views doc signoff extract test tools clean
+.PHONY: all views gds lef lib verilog datasheets update-views doc set-doc signoff extract test tools clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -117,6 +117,10 @@ doc: build/doc/template.md build/doc/comparison.md
 # ---------------------------------------------------------------------------- sign-off
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
+
+# doc/set-study.md's tables, from the last sign-off run's spec/values.csv (no second run)
+set-doc:
+	$(PYTHON) -m rfslices.see.report doc
 
 extract: views
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)

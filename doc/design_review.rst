@@ -47,8 +47,9 @@ an unsound figure, and medium where a figure measures the wrong thing.
      - high
      - Four write lines a column, one a node (X1-WBLa, X3-WBLc, X2-WBLBb, X4-WBLBd).
      - lvs of rfs_dice_bit (MA1..MA4) and rfs_dice_array_2x2; tests/test_template.py (two
-       lines on one track fail); open for the strikes on the write lines: brief:set:study,
-       brief:cell:rfs_write_driver_1
+       lines on one track fail); set_dice_bit strikes each write line (doc/set-study.md);
+       open: brief:cell:rfs_write_driver_1 (the lines are driven by inverters of
+       sg13g2_inv_2's sizes until then), the tied-lines demonstration in brief:set:study
    * - R4
      - A strike in the write control wrote a wrong word.
      - high
@@ -59,14 +60,15 @@ an unsound figure, and medium where a figure measures the wrong thing.
        floating gate.
      - high
      - stored_ok printed before the strike, a failed write an error; the cut stub labelled
-       and set by .nodeset.
-     - open: brief:set:study, brief:fault:dice_cut_wire
+       and held at VSS by .ic through the operating point (a .nodeset is released there).
+     - tests/test_bench_set.py (a write too weak stops the bench); the fault dice_cut_wire,
+       caught by lvs and by the row dice_bit_single_let
    * - R6
      - The run budgets did not add up, and 8-core minutes were taken for 2-core ones.
      - high
      - Budgets in ngspice core-minutes; .ci/run prints each stage's time and the simulation
        it spent; a two-core run is timed.
-     - .ci/run; doc/ci-timings.md
+     - .ci/run (the SET benches' runs and core-minutes too); doc/ci-timings.md
    * - R7
      - The macro's timing cannot be simulated on the full netlist in CI.
      - high
@@ -124,7 +126,7 @@ an unsound figure, and medium where a figure measures the wrong thing.
      - medium
      - Pair strikes on all six pairs in both values; the spacing of exactly the two
        junctions that each value makes sensitive.
-     - open: case:S6
+     - set_dice_bit's pair cases and spacing_dice_bit, read together in doc/set-study.md
    * - T1
      - The clock gate's four access NMOS shared one inverted WCLK, so one strike on it wrote
        WE = 1 in a WE = 0 cycle.
@@ -146,12 +148,12 @@ an unsound figure, and medium where a figure measures the wrong thing.
      - Every junction, value and corner with the full ladder needs thousands of runs.
      - high
      - The sensitive junction only; the ladder at typ_1p20V_25C, the mark and bound elsewhere.
-     - open: case:T4
+     - set_dice_bit, set_plain_bit; their runs and core-minutes in .ci/run and doc/set-study.md
    * - T5
      - The spacing bench was to read results of another bench, which signoff does not pass.
      - medium
      - The spacing bench prints all twelve (pair, value) distances and their least.
-     - open: case:T5
+     - spacing_dice_bit in signoff; tests/test_spacing.py
 
 2. Cases below the bar
 ======================

@@ -41,14 +41,14 @@ The sources and views are placed as follows.
 | path | contents |
 |---|---|
 | template.toml | the template's numbers; doc/template.md is written from it |
-| rfslices/ | the Python package: template, devices (+ magic/devices.tcl), layout helpers, slices/ (one module a slice), cells (the cell lists), tiler, lef, spice (the ngspice runner), characterise/ (Liberty from ngspice runs, doc/characterisation.md), see/ (SET-study measurements) |
+| rfslices/ | the Python package: template, devices (+ magic/devices.tcl), layout helpers, slices/ (one module a slice), cells (the cell lists), tiler, lef, spice (the ngspice runner), characterise/ (Liberty from ngspice runs, doc/characterisation.md), see/ (the SET study: pulse, search, LET, collection depth, the strike bench, pair spacing, its report) |
 | cells/CELL/ | hand-written schematics (CELL.cdl), apart from the layout, and Verilog models |
 | benches/ | plain ngspice decks |
 | lef/ | generated LEF abstracts (committed; `make update-views`) |
 | lib/CORNER/ | generated Liberty of the characterised cells at each corner (`make lib`, committed) |
 | signoff/ | rfslices.toml, the locked rfslices.limits.toml, pending |
 | tests/ | pytest |
-| doc/ | template.md (generated), design_review.rst, ci-timings.md, characterisation.md |
+| doc/ | template.md (generated), design_review.rst, ci-timings.md, characterisation.md, set-study.md (the SET study; its tables from the sign-off run's spec/values.csv by `make set-doc`) |
 
 Built files (GDS, extracted netlists, signoff's reports) go to build/ and are never committed.
 After a change to a generator, `make update-views` copies the rebuilt LEF, Liberty, Verilog
