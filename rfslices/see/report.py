@@ -10,6 +10,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import depletion
 from . import let as letconv
 from . import search
 
@@ -18,9 +19,15 @@ ROWS = ROOT / "signoff" / "rfslices.set.toml"
 VALUES = ROOT / "build" / "signoff" / "rfslices" / "spec" / "values.csv"
 DOC = ROOT / "doc" / "set-study.md"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+TYPICAL_VDD = 1.2
 BENCHES = {"rfs_dice_bit": "set_dice_bit", "rfs_plain_bit": "set_plain_bit"}
 SPACING = "spacing_dice_bit"
 STORAGE = ("x1", "x2", "x3", "x4")
+
+
+# cell figures that no locked row holds, kept at every corner
+EXTRA = (("set_dice_bit.single_let_min", "MeV cm2/mg"), ("set_dice_bit.pair_qcrit_min_fc", "fC"),
+         ("set_plain_bit.single_qcrit_min_fc", "fC"))
 
 
 class ReportError(RuntimeError):
@@ -43,6 +50,9 @@ def rows_text(cases: dict) -> str:
             for figure, unit in ((f"q_{name}_fc", "fC"), (f"let_{name}", "MeV cm2/mg"), (f"flip_{name}", "")):
                 out += ["[[spec]]", f'name = "{bench}.{figure}"', f'figure = "{bench}.{figure}"',
                         f'unit = "{unit}"', "stretch = true", ""]
+    for figure, unit in EXTRA:
+        out += ["[[spec]]", f'name = "{figure}"', f'figure = "{figure}"', f'unit = "{unit}"',
+                "stretch = true", ""]
     for a, b in ((a, b) for i, a in enumerate(STORAGE) for b in STORAGE[i + 1:]):
         for value in (1, 0):
             figure = f"pair_{a}_{b}_s{value}_um"
@@ -127,19 +137,18 @@ def _junction(values, bench, name) -> str:
     q = _get(values, f"{bench}.q_{name}_fc", CORNERS[0])
     x = _get(values, f"{bench}.let_{name}", CORNERS[0])
     dx = q / (x * letconv.fc_per_um(1.0))
-    dx_n = _get(values, f"{bench}.dx_n_um", CORNERS[0])
-    dx_p = _get(values, f"{bench}.dx_p_um", CORNERS[0])
-    return "n+" if abs(dx - dx_n) < abs(dx - dx_p) else "p+"
+    d = depletion.depths(TYPICAL_VDD)
+    return "n+" if abs(dx - d.dx_n) < abs(dx - d.dx_p) else "p+"
 
 
 def table_summary(values: dict) -> str:
     """The figures the locked rows judge, at each corner."""
-    rows = (("rfs_dice_bit", "set_dice_bit.single_qcrit_min_fc", "least single-node critical charge", "fC"),
+    rows = (("rfs_dice_bit", "dice_bit_single_node", "least single-node critical charge (dice_bit_single_node)", "fC"),
             ("rfs_dice_bit", "set_dice_bit.single_let_min", "least single-node LET", "MeV cm2/mg"),
-            ("rfs_dice_bit", "set_dice_bit.pair_qcrit_max_fc", "greatest critical charge of a declared sensitive pair", "fC"),
+            ("rfs_dice_bit", "dice_bit_pair_flip", "greatest critical charge of a declared sensitive pair (dice_bit_pair_flip)", "fC"),
             ("rfs_dice_bit", "set_dice_bit.pair_qcrit_min_fc", "least critical charge of a pair", "fC"),
             ("rfs_plain_bit", "set_plain_bit.single_qcrit_min_fc", "least critical charge", "fC"),
-            ("rfs_plain_bit", "set_plain_bit.single_let_min", "least LET that flips it", "MeV cm2/mg"))
+            ("rfs_plain_bit", "plain_bit_low_let_upset", "least LET that flips it (plain_bit_low_let_upset)", "MeV cm2/mg"))
     lines = ["| cell | figure | unit | " + " | ".join(CORNERS) + " |", "|---" * (3 + len(CORNERS)) + "|"]
     for cell, row, words, unit in rows:
         lines.append(f"| {cell} | {words} | {unit} | "
@@ -173,10 +182,10 @@ def fill(doc: str, values: dict) -> str:
     """The document with each block between `<!-- table:NAME -->` and `<!-- end -->` rewritten."""
     out = doc
     for name, make in TABLES.items():
-        pattern = re.compile(rf"(<!-- table:{name} -->\n).*?(\n<!-- end -->)", re.S)
+        pattern = re.compile(rf"(<!-- table:{name} -->\n)(?:.*?\n)??(<!-- end -->)", re.S)
         if not pattern.search(out):
             raise ReportError(f"the document has no block <!-- table:{name} --> ... <!-- end -->")
-        out = pattern.sub(lambda m: m.group(1) + make(values) + m.group(2), out)
+        out = pattern.sub(lambda m: m.group(1) + make(values) + "\n" + m.group(2), out)
     return out
 
 
