@@ -398,7 +398,8 @@ def main(argv=None) -> int:
                     help="the corner's models; default: rfslices/spice.py's header of --corner")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("SET_JOBS", os.cpu_count() or 1)))
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("SET_JOBS", len(os.sched_getaffinity(0)))),
+                    help="parallel ngspice runs, one thread each; default: the cores this process may use (nproc)")
     ap.add_argument("--full", choices=("auto", "yes", "no"), default="auto",
                     help="ladder and bisection on every case; auto: at the typical process only")
     ap.add_argument("--drive", action="append", default=[], help="driver override, NAME=VALUE")
