@@ -97,7 +97,12 @@ def _charge(values, bench, name, corner) -> str:
 def _let(values, bench, name, corner) -> str:
     x = _get(values, f"{bench}.let_{name}", corner)
     flipped = _get(values, f"{bench}.flip_{name}", corner)
-    return f"{x:.3g}" if flipped else f"> {x:.3g}"
+    text = f"{x:.3g}" if x < 1000 else f"{x:.0f}"
+    return text if flipped else f"> {text}"
+
+
+# the write lines as the CDL spells them
+NET_NAMES = {"wbla": "WBLa", "wblc": "WBLc", "wblbb": "WBLBb", "wblbd": "WBLBd"}
 
 
 def case_names(values: dict, bench: str) -> list:
@@ -125,7 +130,7 @@ def table_cells(values: dict) -> str:
             if parts is None:
                 continue
             net, value, rwl = parts
-            lines.append(f"| {cell} | {net.upper()} | {value} | {'on' if rwl else 'off'} | "
+            lines.append(f"| {cell} | {NET_NAMES.get(net, net.upper())} | {value} | {'on' if rwl else 'off'} | "
                          f"{_junction(values, bench, name)} | "
                          + " | ".join(_charge(values, bench, name, c) for c in CORNERS)
                          + f" | {_let(values, bench, name, CORNERS[0])} |")

@@ -1,0 +1,383 @@
+# SET study of the bit cells
+
+The study strikes the extracted netlists of rfs_dice_bit and rfs_plain_bit with the charge
+pulse of "Single-Event Transient (SET) Errors in CMOS Technology due to Ionizing Radiation in
+Aerospace Applications" (cited below as the SET study) and finds, for every struck net, the
+least charge that flips the stored word. It shows three things at the three corners of the
+locked limits: no single-node strike flips rfs_dice_bit up to 1,000 fC, the plain cell is
+upset at a low LET, and the bench can fail (the DICE cell flips when two of its nodes are
+struck together, and a damaged copy with one cut wire flips at a few fC).
+
+The figures are those of signoff's spec check, which runs the benches set_dice_bit,
+set_plain_bit and spacing_dice_bit once at each corner. Section 4 names the run.
+
+## 1. Method
+
+### 1.1 The strike
+
+The SET study (§3.4.1) models the collected charge of a perpendicular strike on a drain as a
+double-exponential current: "Consideraremos un modelo simplificado para el SET donde el ion
+impacta de manera perpendicular en el drenador/fuente." Its parameters are these.
+
+| item | value |
+|---|---|
+| current | I(t) = Q / (tau_f - tau_r) x (exp(-t/tau_f) - exp(-t/tau_r)) |
+| tau_r (drift) | 10 ps |
+| tau_f (diffusion) | 100 ps |
+| source | ngspice EXP(0 I0 td tau_r td tau_f) with I0 = Q / (tau_f - tau_r), whose integral is Q |
+| n+ drain (NMOS, p substrate) | current from the node to VSS: pulls the node down |
+| p+ drain (PMOS, NWell) | current from VDD into the node: pulls the node up |
+
+A node is struck only on the junction that its level makes sensitive: n+ where it is at 1,
+p+ where it is at 0. A net that has no such junction at its level (an NMOS-only read-stack
+node at 0, a PMOS-only one at 1) is not struck in that state, and the bench says so.
+
+### 1.2 Nodes and cases
+
+The struck nets are every net of the extracted cell that touches a source/drain diffusion,
+the supplies aside: the storage nodes (X1..X4 of rfs_dice_bit, Q and QB of rfs_plain_bit),
+the write lines that reach a diffusion (all four in the DICE cell, WBLa and WBLBb in the plain
+cell), RBL, RBLB and the four inner nodes of the read stacks. Each net is struck in each
+stored value (1, 0) and read state (RWL off, RWL on). The level of each net is read from a
+run without charge, 10 ps before the strike time. On rfs_dice_bit every two storage nodes
+are also struck together with the same charge, each on its sensitive junction, in both
+stored values with RWL off: six pairs, twelve cases.
+
+### 1.3 The fixture
+
+Each run is one ngspice transient of benches/set_strike.sp on the extracted netlist that
+signoff wrote ($SIGNOFF_NETLIST) with signoff's corner header ($SIGNOFF_HEADER).
+
+1. The cell starts in the opposite word (.nodeset).
+2. The word is written through WWL (high from 0.3 to 1.1 ns). Each write line is driven by an
+   inverter with the device sizes of sg13g2_inv_2 (NMOS 1.48 um, PMOS 2.24 um, L 0.13 um),
+   never by an ideal source. The lines return high (idle) at 1.3 ns.
+3. 10 ps before the strike (1.8 ns) the bench measures stored_ok: every storage node past
+   the middle on its side by 0.1 VDD. A run whose stored_ok is 0 is an error: the bench stops
+   with a line naming the case, and a failed write is never counted as a flip.
+4. At the end of the window (strike + 5 ns) a storage node on the wrong side of VDD/2 is a
+   flip. A node that has recovered by then was a glitch.
+
+The column's other 15 cells load each write line and RBL, RBLB. One idle extracted cell of
+the same kind is measured at the corner by benches/set_load.sp (the charge drawn by each line
+over a swing of VDD), and 15 times that capacitance hangs on the line. With RWL off, RBL and
+RBLB are held by keepers of the read port's holder sizes (rfs_read_port_1.cdl) at the value
+of the last read, taken as the opposite of the stored word. A net that reaches only gates (a
+cut wire) has no DC level: it is held at VSS by .ic through the operating point and floats
+after (a .nodeset is released once the operating point converges, and gate leakage then
+takes such a net to about VDD/2).
+
+### 1.4 The search
+
+Charges are in fC and every run is counted.
+
+| corner | runs of a case |
+|---|---|
+| typ_1p20V_25C | the ladder 10, 30, 100, 300, 1000, 2000 until the first flip, then 10 geometric halvings between the last charge that held and the first that flipped (0.07 % to 0.2 % apart at the end); a flip at 10 runs 1 fC as the lower end |
+| slow_1p08V_125C, fast_1p32V_m40C | the mark (1000) and the bound (2000); a case that flips at the mark runs the ladder and the halvings, one that flips only at the bound is bisected between them |
+
+A case that does not flip at 2000 fC reports 2000 fC and flip = 0 ("no flip up to the
+bound"). The figure of a flipped case is the least charge seen to flip. Each case is searched
+in one worker; the workers run side by side (nproc of them, set by SET_JOBS while
+developing), each ngspice run on one thread in its own folder.
+
+### 1.5 The figures
+
+The bench prints, for each case, q_CASE_fc (critical charge), let_CASE (its LET) and
+flip_CASE (1 if it flipped within the bound). Its cell figures are the following.
+
+| figure | meaning | locked row |
+|---|---|---|
+| set_dice_bit.single_qcrit_min_fC | least critical charge over every single-node case | dice_bit_single_node, at least 1000 fC |
+| set_dice_bit.pair_qcrit_max_fC | greatest critical charge over the declared sensitive pairs | dice_bit_pair_flip, at most 1000 fC |
+| set_plain_bit.single_let_min | least LET over every case | plain_bit_low_let_upset, at most 10 MeV cm2/mg |
+| set_dice_bit.single_let_min | least LET over every single-node case | the project's row dice_bit_single_let, at least 10, at typ_1p20V_25C |
+
+The declared sensitive pairs are the same-value pairs X1/X3 and X2/X4 in both stored values,
+and each adjacent pair in the value that drives both its nodes towards the other word:
+X1/X4 and X2/X3 with a stored 1, X1/X2 and X3/X4 with a stored 0. signoff keeps a figure in
+spec/values.csv only under a row, so signoff/rfslices.set.toml gives each case's figures a
+stretch row that gates nothing.
+
+### 1.6 Pair spacing
+
+spacing_dice_bit measures rfs_dice_bit's GDS with klayout.db. Each storage node's diffusion
+is found by connectivity from its label, and split into n+ and p+ by pSD. For every two
+nodes in each stored value it prints the least edge-to-edge distance between exactly the
+two junctions that value makes sensitive (pair_A_B_sV_um), and pair_min_um as the least of
+the twelve. It reads no other bench's result.
+
+## 2. Assumptions
+
+### 2.1 LET and collection depth
+
+The collected charge is Q = LET x rho_Si x dx / 3.6 eV x q (the SET study, §3.4.1), with
+rho_Si = 2330 mg/cm3. One MeV cm2/mg collects 10.37 fC over 1 um of track. The collection
+depth dx is the depletion depth times the SET study's funnel factor, (1 + mu_n/mu_p) x_p for an
+n+ drain and (1 + mu_p/mu_n) x_n for a p+ drain, with x = sqrt(2 eps_Si (V_bi + V_DD) / (q N)).
+Every input is read from the kit's model cards (sg13g2_moslv_parm.lib, models
+sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp) by rfslices/see/depletion.py. Their values are
+these (`python3 -m rfslices.see.depletion`).
+
+| parameter | sg13_lv_nmos | sg13_lv_pmos | use |
+|---|---|---|---|
+| NSUBO | 1.0483e17 cm-3 | 4.6011e17 cm-3 | N of the depletion depth |
+| UO | 455.82 cm2/Vs | 172.32 cm2/Vs | mu_n / mu_p = 2.645 |
+| VBIRBOT | 0.708 V | 0.769 V | V_bi |
+| CJORBOT | 0.976 fF/um2 | 0.863 fF/um2 | the cross-check by eps_Si / C_j |
+| PBOT | 0.313 | 0.362 | C_j's grading with bias |
+
+The depths that follow at each corner's supply are given next. V_DD is the reverse bias of a
+sensitive junction: an n+ drain at 1, or a p+ drain at 0 in an NWell at VDD.
+
+| VDD | x_p (n+) | dx_n | x_n (p+) | dx_p | fC per MeV cm2/mg, n+ | fC per MeV cm2/mg, p+ |
+|---|---|---|---|---|---|---|
+| 1.08 V (slow_1p08V_125C) | 0.149 um | 0.541 um | 0.072 um | 0.099 um | 5.61 | 1.03 |
+| 1.20 V (typ_1p20V_25C) | 0.153 um | 0.559 um | 0.074 um | 0.103 um | 5.80 | 1.06 |
+| 1.32 V (fast_1p32V_m40C) | 0.158 um | 0.577 um | 0.077 um | 0.106 um | 5.98 | 1.09 |
+
+The LET of a case is its critical charge divided by the fC per MeV cm2/mg of its struck
+junction at the corner's supply. The correction factors of the slow and fast model corners,
+temperature's effect on V_bi and mobility, and the drain's own doping are left out. The SET
+study's own depths on its 180 nm process (x about 0.24 um, dx about 1 um for NMOS and 0.31 um
+for PMOS) are context only.
+
+### 2.2 The cross-check of the depth
+
+The second formula, x = eps_Si / C_j(V) with C_j(V) = CJORBOT (1 + V/VBIRBOT)^-PBOT, gives
+0.145 um under an n+ drain at 1.2 V, within 6 % of NSUBO's 0.153 um. Under a p+ drain it gives
+0.169 um against NSUBO's 0.074 um: the junction sees a well about five times lighter than the
+channel's NSUBO. The study keeps NSUBO's depth for p+ drains. A smaller dx gives a higher LET
+for the same charge, so the plain cell's low-LET figure is not flattered by it. The test
+that holds the two p+ figures to 10 % fails and is listed as a miss in signoff/pending.
+
+### 2.3 The circuit around the cell
+
+The write drivers are inverters of sg13g2_inv_2's sizes until rfs_write_driver_1 exists. The
+read lines carry 15 idle cells and the read port's holders, but not the read port's input
+capacitance, which is its own cell's. Word lines are ideal sources, and none is struck.
+
+## 3. Results
+
+### 3.1 The locked figures
+
+The figures that the locked rows judge are these, at each corner.
+
+<!-- table:summary -->
+| cell | figure | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|---|---|
+| rfs_dice_bit | least single-node critical charge (dice_bit_single_node) | fC | 2000 | 2000 | 2000 |
+| rfs_dice_bit | least single-node LET | MeV cm2/mg | 344.9 | 356.2 | 334.5 |
+| rfs_dice_bit | greatest critical charge of a declared sensitive pair (dice_bit_pair_flip) | fC | 31.3 | 21.84 | 41.65 |
+| rfs_dice_bit | least critical charge of a pair | fC | 9.264 | 6.885 | 12.96 |
+| rfs_plain_bit | least critical charge | fC | 14.76 | 11.14 | 20.28 |
+| rfs_plain_bit | least LET that flips it (plain_bit_low_let_upset) | MeV cm2/mg | 2.545 | 1.985 | 3.392 |
+<!-- end -->
+
+### 3.2 Both cells, every case
+
+The next table gives each struck net, stored value and read state of both cells, with its
+critical charge at the three corners and its LET at typ_1p20V_25C. A charge written "> 2000"
+did not flip up to the bound, and its LET is the bound's.
+
+<!-- table:cells -->
+| cell | net | stored | RWL | junction | fC typ_1p20V_25C | fC slow_1p08V_125C | fC fast_1p32V_m40C | LET typ |
+|---|---|---|---|---|---|---|---|---|
+| rfs_dice_bit | NR1 | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | NR2 | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | PR1 | 1 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | PR2 | 0 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | RBL | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | RBL | 0 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | RBL | 1 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | RBL | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | RBLB | 0 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | RBLB | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | RBLB | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | RBLB | 1 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | WBLa | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLa | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLa | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLa | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBb | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBb | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBb | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBb | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBd | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBd | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBd | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLBd | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLc | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLc | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLc | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | WBLc | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X1 | 0 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | X1 | 0 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | X1 | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X1 | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X2 | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X2 | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X2 | 1 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | X2 | 1 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | X3 | 0 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | X3 | 0 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | X3 | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X3 | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X4 | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X4 | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_dice_bit | X4 | 1 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_dice_bit | X4 | 1 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_plain_bit | NR1 | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | NR2 | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | PR1 | 1 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_plain_bit | PR2 | 0 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_plain_bit | Q | 0 | off | p+ | 32.42 | 21.63 | 44.43 | 30.5 |
+| rfs_plain_bit | Q | 0 | on | p+ | 32.73 | 21.72 | 44.95 | 30.8 |
+| rfs_plain_bit | Q | 1 | off | n+ | 15.51 | 11.94 | 21.17 | 2.67 |
+| rfs_plain_bit | Q | 1 | on | n+ | 16 | 12.14 | 21.81 | 2.76 |
+| rfs_plain_bit | QB | 0 | off | n+ | 14.76 | 11.14 | 20.28 | 2.55 |
+| rfs_plain_bit | QB | 0 | on | n+ | 15.2 | 11.36 | 20.9 | 2.62 |
+| rfs_plain_bit | QB | 1 | off | p+ | 31.19 | 20.39 | 43.5 | 29.3 |
+| rfs_plain_bit | QB | 1 | on | p+ | 31.52 | 20.5 | 43.96 | 29.7 |
+| rfs_plain_bit | RBL | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | RBL | 0 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_plain_bit | RBL | 1 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_plain_bit | RBL | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | RBLB | 0 | off | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_plain_bit | RBLB | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | RBLB | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | RBLB | 1 | on | p+ | > 2000 | > 2000 | > 2000 | > 1882 |
+| rfs_plain_bit | WBLa | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | WBLa | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | WBLa | 1 | off | n+ | 202.4 | 215.8 | 271.5 | 34.9 |
+| rfs_plain_bit | WBLa | 1 | on | n+ | 206.3 | 221.4 | 275.6 | 35.6 |
+| rfs_plain_bit | WBLBb | 0 | off | n+ | 217.7 | 213.7 | 293.9 | 37.5 |
+| rfs_plain_bit | WBLBb | 0 | on | n+ | 221 | 217.9 | 297.8 | 38.1 |
+| rfs_plain_bit | WBLBb | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+| rfs_plain_bit | WBLBb | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
+<!-- end -->
+
+No single-node case of rfs_dice_bit flips up to the bound at any corner, on its storage
+nodes, its write lines, RBL, RBLB or the read stacks. The plain cell's least critical charge
+is 11.1 fC (slow) to 20.3 fC (fast), on an n+ drain (LET 1.99 to 3.39 MeV cm2/mg); on a p+
+drain it flips at 20.4 to 45.0 fC. A strike
+on one of its write lines, which drags the line below VSS and opens the access device, also
+flips it at about 200 to 300 fC: R3's case, which the DICE cell's one line a node does not
+show.
+
+### 3.3 Pairs and their spacing
+
+Each pair of rfs_dice_bit's storage nodes in each stored value is given below with the two
+junctions struck, their distance in the layout (spacing_dice_bit) and the least per-node
+charge that flips the cell when both are struck together. A pair that flips within the bound
+at every corner is a sensitive pair.
+
+<!-- table:pairs -->
+| pair | stored | junctions | distance (um) | fC typ_1p20V_25C | fC slow_1p08V_125C | fC fast_1p32V_m40C | sensitive |
+|---|---|---|---|---|---|---|---|
+| X1/X2 | 1 | n+ / p+ | 6.168 | > 2000 | > 2000 | > 2000 | no |
+| X1/X2 | 0 | p+ / n+ | 4.295 | 9.475 | 7.041 | 13.35 | yes |
+| X1/X3 | 1 | n+ / n+ | 4.880 | 18.04 | 14.16 | 23.67 | yes |
+| X1/X3 | 0 | p+ / p+ | 4.920 | 30.82 | 21.35 | 41.26 | yes |
+| X1/X4 | 1 | n+ / p+ | 1.910 | 9.264 | 6.885 | 12.96 | yes |
+| X1/X4 | 0 | p+ / n+ | 1.910 | > 2000 | > 2000 | > 2000 | no |
+| X2/X3 | 1 | p+ / n+ | 1.910 | 10.49 | 7.968 | 14.34 | yes |
+| X2/X3 | 0 | n+ / p+ | 1.910 | > 2000 | > 2000 | > 2000 | no |
+| X2/X4 | 1 | p+ / p+ | 4.920 | 31.3 | 21.84 | 41.65 | yes |
+| X2/X4 | 0 | n+ / n+ | 4.880 | 18.49 | 14.68 | 24.1 | yes |
+| X3/X4 | 1 | n+ / p+ | 4.295 | > 2000 | > 2000 | > 2000 | no |
+| X3/X4 | 0 | p+ / n+ | 6.168 | 9.778 | 7.283 | 13.56 | yes |
+<!-- end -->
+
+## 4. The run behind the tables
+
+Every figure of section 3 comes from one run: `make` on commit 27c0cd1, whose last step is
+`signoff run -j 4 signoff/rfslices.toml` with SET_JOBS=1 (one worker a bench, to share the
+machine while developing). Its build/signoff/rfslices/spec/values.csv was turned into the
+tables by `make set-doc` (python3 -m rfslices.see.report doc), with no second simulation.
+.ci/run rewrites the tables from its own run's values.csv and prints any difference.
+
+The cost of the study in that run was as follows, as each bench printed it (one ngspice
+thread a run, CPU time from the run ledger).
+
+| bench | corner | ngspice runs | core-minutes |
+|---|---|---|---|
+| set_dice_bit | typ_1p20V_25C | 391 | 3.93 |
+| set_dice_bit | slow_1p08V_125C | 205 | 2.24 |
+| set_dice_bit | fast_1p32V_m40C | 207 | 2.22 |
+| set_plain_bit | typ_1p20V_25C | 257 | 2.49 |
+| set_plain_bit | slow_1p08V_125C | 201 | 1.69 |
+| set_plain_bit | fast_1p32V_m40C | 205 | 1.63 |
+| the study, all corners | | 1,466 | 14.20 |
+| dice_cut_wire_set (the faults check's copy) | typ_1p20V_25C | 424 | 4.34 |
+
+The study stays within its budget of 30 core-minutes at all corners, and each cell within
+15. A run of the strike bench takes about 0.6 s of one core.
+
+## 5. The damaged copy dice_cut_wire
+
+tests/faults/dice_cut_wire.patch cuts X2's wire to the gate of MN1 (X1's pull-down) and MP3
+(X3's pull-up) in rfs_dice_bit's generator, leaving a labelled stub X2_stub. signoff plants it
+in a copy of the project twice:
+
+| fault | check | result in the run of section 4 |
+|---|---|---|
+| dice_cut_wire | lvs | caught: rfs_dice_bit has 20 nets against the schematic's 19 (x2_stub reaches only the gates of MN1 and MP3) |
+| dice_cut_wire_set | spec:dice_bit_single_let (set_dice_bit at typ_1p20V_25C) | caught: single_let_min 0.488 MeV cm2/mg against the row's least of 10 |
+
+In the damaged copy at typ_1p20V_25C both stored values are written (stored_ok = 1), and the
+cell flips under a single strike far below the LET-10 charge of the struck junction (58 fC
+on an n+ drain, 10.6 fC on a p+ drain, as for the plain cell). The cases that flip are
+these, from the copy's run of set_dice_bit.
+
+| case | junction | critical charge (fC) | LET (MeV cm2/mg) |
+|---|---|---|---|
+| X4, stored 0, RWL off | n+ | 2.832 | 0.488 |
+| X4, stored 0, RWL on | n+ | 2.949 | 0.509 |
+| X1, stored 0, RWL on | p+ | 2.963 | 2.79 |
+| X1, stored 0, RWL off | p+ | 3.212 | 3.02 |
+| WBLBd, stored 0, RWL off | n+ | 155.6 | 26.8 |
+| WBLBd, stored 0, RWL on | n+ | 156.4 | 27.0 |
+
+Every other single-node case of the damaged copy held up to 2000 fC, and seven of the twelve
+pair cases flipped (the undamaged cell's eight declared pairs less X2/X4 and X2/X3 with a stored 1,
+plus X1/X4 with a stored 0, at 2.55 to 35.1 fC a node).
+
+At slow_1p08V_125C the damaged cell cannot hold a stored 0 at all (X3 is pulled up by MP3,
+whose gate floats near VSS): its probe reports stored_ok = 0, which the bench treats as an
+error and never as a flip. The row dice_bit_single_let is therefore judged at
+typ_1p20V_25C only, and the locked row dice_bit_single_node holds the undamaged cell at every
+corner.
+
+## 6. Cross-checks
+
+Each kind of figure is checked once by a second method, in a test of `make test`.
+
+| figure | second method | result | test |
+|---|---|---|---|
+| the pulse | its integral by the trapezoidal rule equals Q within 0.01 % | passes | tests/test_see.py |
+| LET to charge | by hand: 2330 mg/cm3 x 1e-4 cm/um / 3.6 eV x q = 10.37 fC per um and MeV cm2/mg | passes | tests/test_see.py |
+| depletion depth, n+ | eps_Si / C_j(1.2 V) from CJORBOT, VBIRBOT, PBOT: 0.145 um against 0.153 um | within 10 %, passes | tests/test_see.py |
+| depletion depth, p+ | the same: 0.169 um against 0.074 um | fails, listed as miss:test_two_formulas_agree_for_the_pmos_junction | tests/test_see.py |
+| the plain cell's least critical charge | C_QB x VDD/2 + I_restore x tau_f with C_QB = 4.27 fF (AC at 20 GHz) and I_restore = 54.2 uA (QB's pull-up at VDD/2), benches/set_hand.sp: 7.98 fC against the bench's 14.8 fC | within a factor of 2, passes | tests/test_bench_set.py |
+| a failed write | drivers of L = 20 um: the bench stops on stored_ok = 0 and prints no charge | passes | tests/test_bench_set.py |
+| the spacing tool | synthetic layouts of known distance, n+ and p+ split by pSD | passes | tests/test_spacing.py |
+
+The hand estimate and the bench figure of the plain cell were made by `make test` at
+typ_1p20V_25C with rfslices/spice.py's header (reltol 1e-4), on the tree of commit 167ad3c.
+
+## 7. What was not simulated
+
+The following were left out of the study.
+
+- Charge sharing between nodes beyond the pair model: a track that deposits different
+  charges on two nodes, or on three or more, was not struck. The pair cases give the same
+  charge to both nodes at the same time.
+- Angled tracks, and tracks through a drain's side wall: every strike is the SET study's
+  perpendicular strike on a drain, with its collection depth.
+- Strikes during a write or a read transition: every strike falls while the word is held.
+- Strikes on the word lines and the supplies, and multiple-cell upsets in the column.
+- The read port's input capacitance on RBL and RBLB, and the extracted rfs_write_driver_1 (not
+  built yet) on the write lines.
+- R3's demonstration with the four write lines tied to two.
+- rfs_dice_dff_1, which is not built yet.
