@@ -94,7 +94,7 @@ build/verilog/%.v: build/lib/$(TYP)/rfslices.lib rfslices/verilog.py
 # one-page datasheets, each from its hand-written source and the views just built
 datasheets: $(BUILT_DS)
 
-build/datasheets/%.md: cells/%/datasheet.md $(BUILT_LIB) build/lef/%.lef build/gds/%.gds rfslices/datasheet.py
+build/datasheets/%.md: cells/%/datasheet.md $(BUILT_LIB) build/lef/%.lef build/gds/%.gds rfslices/datasheet.py doc/set-study.md
 	$(PYTHON) -m rfslices datasheet $*
 
 build/doc/comparison.md: $(BUILT_LIB) rfslices/comparison.py rfslices/libread.py

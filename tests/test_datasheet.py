@@ -65,3 +65,20 @@ def test_lef_without_size_fails(tmp_path):
     p.write_text(LEF.replace("  SIZE 1.92 BY 3.78 ;\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="SIZE"):
         datasheet.lef_size(p)
+
+
+def test_set_section_from_the_study(tmp_path):
+    study = tmp_path / "set-study.md"
+    study.write_text("## 3\n<!-- table:summary -->\n| cell | figure |\n|---|---|\n| c1 | 5 fC |\n| c2 | 7 fC |\n<!-- end -->\n")
+    text = datasheet._set("c1", study)
+    assert "| c1 | 5 fC |" in text and "c2" not in text
+
+
+def test_set_section_without_the_cell_fails(tmp_path):
+    study = tmp_path / "set-study.md"
+    study.write_text("<!-- table:summary -->\n| cell | figure |\n|---|---|\n| c2 | 7 fC |\n<!-- end -->\n")
+    with pytest.raises(datasheet.DatasheetError, match="no figure"):
+        datasheet._set("c1", study)
+    study.write_text("no table here\n")
+    with pytest.raises(datasheet.DatasheetError, match="no summary table"):
+        datasheet._set("c1", study)

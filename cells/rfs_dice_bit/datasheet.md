@@ -129,6 +129,13 @@ column.
 
 ## 10. SET figures
 
-The critical charge of every node, the pair strikes and the LET figures of the SET study
-(architecture §7.1) are not measured yet. They come with the SET benches, and this section
-will hold them.
+The cell was struck on every net that touches a source or drain diffusion (storage nodes,
+write lines, RBL, RBLB and the read stacks' inner nodes), in both stored values and both read
+states, each on the junction that its level makes sensitive. Its pairs of storage nodes were
+struck together. The method, the LET conversion and every case are in doc/set-study.md.
+
+{{set}}
+
+No single-node strike flips the cell up to the 2000 fC bound at any corner. Two nodes struck
+together do flip it: the adjacent pairs X1/X4 (stored 1) and X2/X3 (stored 1), whose
+sensitive junctions lie 1.91 um apart, flip at about 9 to 10 fC a node at typ_1p20V_25C.

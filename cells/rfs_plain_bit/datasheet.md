@@ -128,6 +128,12 @@ column.
 
 ## 10. SET figures
 
-The least LET that flips the cell, over every node, and the critical charges of the SET study
-(architecture §7.1) are not measured yet. They come with the SET benches, and this section
-will hold them.
+The reference cell was struck on every net that touches a source or drain diffusion, in both
+stored values and both read states, each on the junction that its level makes sensitive. The
+method, the LET conversion and every case are in doc/set-study.md.
+
+{{set}}
+
+The least critical charge is on QB's n+ drain with a stored 0. A strike on a write line also
+flips the cell at about 200 to 300 fC, because the line's access device opens when the line
+is dragged below VSS.

@@ -194,6 +194,20 @@ column.
 
 ## 10. SET figures
 
-The critical charge of every node, the pair strikes and the LET figures of the SET study
-(architecture §7.1) are not measured yet. They come with the SET benches, and this section
-will hold them.
+The cell was struck on every net that touches a source or drain diffusion (storage nodes,
+write lines, RBL, RBLB and the read stacks' inner nodes), in both stored values and both read
+states, each on the junction that its level makes sensitive. Its pairs of storage nodes were
+struck together. The method, the LET conversion and every case are in doc/set-study.md.
+
+The figures below are copied from doc/set-study.md, whose section 4 names the sign-off run they come from.
+
+| cell | figure | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|---|---|
+| rfs_dice_bit | least single-node critical charge (dice_bit_single_node) | fC | 2000 | 2000 | 2000 |
+| rfs_dice_bit | least single-node LET | MeV cm2/mg | 344.9 | 356.2 | 334.5 |
+| rfs_dice_bit | greatest critical charge of a declared sensitive pair (dice_bit_pair_flip) | fC | 31.3 | 21.84 | 41.65 |
+| rfs_dice_bit | least critical charge of a pair | fC | 9.264 | 6.885 | 12.96 |
+
+No single-node strike flips the cell up to the 2000 fC bound at any corner. Two nodes struck
+together do flip it: the adjacent pairs X1/X4 (stored 1) and X2/X3 (stored 1), whose
+sensitive junctions lie 1.91 um apart, flip at about 9 to 10 fC a node at typ_1p20V_25C.
