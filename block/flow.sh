@@ -17,8 +17,10 @@ mkdir -p "$out/logs"
 times=$out/stage-times.tsv
 printf 'stage\tseconds\tcores\n' > "$times"
 
+# The outer make's -j and jobserver must not reach ORFS's own make, whose stage rules are
+# written for one job at a time (its floorplan stage lost its .sdc under `make -j8`).
 orfs() {
-    make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$(pwd)/block/config.mk" \
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$(pwd)/block/config.mk" \
         NUM_CORES="$cores" WORK_HOME="$out" RESULTS_DIR="$out" LOG_DIR="$out/logs" \
         REPORTS_DIR="$out/reports" OBJECTS_DIR="$out/objects" "$@"
 }
