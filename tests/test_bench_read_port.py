@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_bench_read_port.py  function bench of rfs_read_port_1
 # ----------------------------------------------------------------------------
-"""The extracted read port on a column of extracted bit cells, at typ_1p20V_25C."""
+"""The extracted read port on a column of extracted bit cells, at typ_1p20V_25C unless
+pytest's --corner names another."""
 from conftest import ROOT, extracted
 
 from rfslices import spice
@@ -16,13 +17,14 @@ FIGURES = ("dout_read1_v", "dout_read0_v", "dout_read1b_v", "rbl_dout_rise_ps",
            "dout_en1_v")
 
 
-def test_read_port_function():
+def test_read_port_function(request):
     extracted("rfs_dice_bit")
     extracted("rfs_read_port_1")
-    corner = spice.corners()[CORNER]
-    f = spice.run_bench(BENCH, ["rfs_dice_bit", "rfs_read_port_1"], corner, FOLDER, want=FIGURES)
+    corner = spice.corners()[request.config.getoption("--corner")]
+    f = spice.run_bench(BENCH, ["rfs_dice_bit", "rfs_read_port_1"], corner, FOLDER / corner.name,
+                        want=FIGURES)
     for name in FIGURES:
-        print(f"{CORNER} {name} = {f[name]:.4g}")
+        print(f"{corner.name} {name} = {f[name]:.4g}")
     vdd = corner.vdd
 
     # real reads of 1 and 0, and a read of 1 after the glitches

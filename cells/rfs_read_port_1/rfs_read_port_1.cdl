@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .SUBCKT rfs_read_port_1 RBL RBLB RE DOUT VDD VSS
 * RBL holder: a = !RBL, weak a -> RBL
-MNA a RBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MNA a RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 MPA a RBL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 MNKA RBL a VSS VSS sg13_lv_nmos w=0.15u l=1.0u
 MPKA RBL a VDD VDD sg13_lv_pmos w=0.15u l=1.0u

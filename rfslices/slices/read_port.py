@@ -31,7 +31,7 @@ SIZES = {
     "zkeep_p":  (0.15, 0.50),
     "binv_n":   (0.62, L),      # each of two fingers, RBLB -> b, on the data path
     "binv_p":   (0.98, L),
-    "ainv_n":   (0.30, L),      # RBL -> a, the holder's gate only
+    "ainv_n":   (0.60, L),      # RBL -> a, low threshold: the holder lets go early in a slow rise
     "ainv_p":   (0.30, L),
     "bus_keep": (0.15, 1.00),   # a -> RBL, b -> RBLB, both devices
 }
