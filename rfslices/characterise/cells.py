@@ -26,13 +26,16 @@ WL_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408)
 WL_LOADS_PF = (0.001, 0.0117, 0.0234, 0.045, 0.09, 0.18)
 WL_SETTLE_NS_PER_PF = 8.0
 
-# The read port's DOUT follows RBL through the input inverters, the C-element and its keeper
-# stage, about 0.6 ns at typ_1p20V_25C, so its edges are given more time to settle.
-RP_SETTLE_NS = 0.9
+# The read port's DOUT follows RBL through the b inverter, the C-element and the output
+# stage, about 0.35 ns at slow_1p08V_125C; its two stacked output fingers settle in three
+# quarters of the default time a pF.
+RP_SETTLE_NS = 0.45
+RP_SETTLE_NS_PER_PF = 16.0
 # Its inputs are the column's read lines, whose slowest edge (the PMOS read stacks into 16
-# words) is under 1.3 ns; DOUT drives the macro's pin, up to 0.3 pF.
+# words) is under 1.3 ns; DOUT drives the macro's pin, up to 0.3 pF. DOUT's delay is straight
+# in the load above 23.4 fF, so the loads skip 45 fF: each load costs a run about the same.
 RP_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263)
-RP_LOADS_PF = (0.001, 0.0117, 0.0234, 0.045, 0.09, 0.18, 0.3)
+RP_LOADS_PF = (0.001, 0.0117, 0.0234, 0.09, 0.18, 0.3)
 
 # seconds an edge is given to settle: a fixed part and one per pF of load
 SETTLE_NS = 0.3
@@ -227,7 +230,8 @@ SLICES = {c.name: c for c in (
          legal="RBL ^ RBLB",
          arcs=(Arc("RBL", "DOUT", sides=(_side(RE=1),), together=(("RBLB", False),)),
                Arc("RE", "DOUT", "three_state", sides=(_side(RBL=0, RBLB=1), _side(RBL=1, RBLB=0)))),
-         slews_ns=RP_SLEWS_NS, loads_pf=RP_LOADS_PF, settle_ns=RP_SETTLE_NS),
+         slews_ns=RP_SLEWS_NS, loads_pf=RP_LOADS_PF, settle_ns=RP_SETTLE_NS,
+         settle_ns_per_pf=RP_SETTLE_NS_PER_PF),
 )}
 
 CELLS = KIT | SLICES
