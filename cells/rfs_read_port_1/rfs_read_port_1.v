@@ -22,8 +22,8 @@ module rfs_read_port_1 (RBL, RBLB, RE, DOUT);
     bufif1 (DOUT, held, RE);
 
     specify
-        (RBL => DOUT) = (0.411, 0.370);
-        (RE => DOUT) = (0.122, 0.080, 0.000, 0.122, 0.064, 0.080);
+        (RBL => DOUT) = (0.187, 0.193);
+        (RE => DOUT) = (0.120, 0.078, 0.000, 0.120, 0.065, 0.078);
     endspecify
 
 endmodule

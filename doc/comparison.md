@@ -44,17 +44,17 @@ The load is 23.4 fF. The figures at each corner are these.
 | corner | figure | rfs_read_port_1 | sg13g2_ebufn_2 |
 |---|---|---|---|
 | typ_1p20V_25C | area (um2) | 61.69 | 18.14 |
-| typ_1p20V_25C | delay, cell_rise (ps) | 450.7 | 154.6 |
-| typ_1p20V_25C | delay, cell_fall (ps) | 398.6 | 136.5 |
-| typ_1p20V_25C | internal energy of the arc, rise + fall (fJ) | 62.8 | 18.1 |
-| typ_1p20V_25C | leakage, mean over states (nW) | 0.549 | 0.236 |
+| typ_1p20V_25C | delay, cell_rise (ps) | 227.0 | 154.6 |
+| typ_1p20V_25C | delay, cell_fall (ps) | 222.3 | 136.5 |
+| typ_1p20V_25C | internal energy of the arc, rise + fall (fJ) | 60.8 | 18.1 |
+| typ_1p20V_25C | leakage, mean over states (nW) | 0.651 | 0.236 |
 | slow_1p08V_125C | area (um2) | 61.69 | 18.14 |
-| slow_1p08V_125C | delay, cell_rise (ps) | 668.1 | 226.8 |
-| slow_1p08V_125C | delay, cell_fall (ps) | 619.5 | 194.9 |
-| slow_1p08V_125C | internal energy of the arc, rise + fall (fJ) | 48.7 | 10.3 |
-| slow_1p08V_125C | leakage, mean over states (nW) | 1.671 | 0.932 |
+| slow_1p08V_125C | delay, cell_rise (ps) | 340.9 | 226.8 |
+| slow_1p08V_125C | delay, cell_fall (ps) | 332.6 | 194.9 |
+| slow_1p08V_125C | internal energy of the arc, rise + fall (fJ) | 48.3 | 10.3 |
+| slow_1p08V_125C | leakage, mean over states (nW) | 2.083 | 0.932 |
 | fast_1p32V_m40C | area (um2) | 61.69 | 18.14 |
-| fast_1p32V_m40C | delay, cell_rise (ps) | 296.2 | 107.2 |
-| fast_1p32V_m40C | delay, cell_fall (ps) | 272.8 | 98.0 |
-| fast_1p32V_m40C | internal energy of the arc, rise + fall (fJ) | 78.7 | 24.4 |
-| fast_1p32V_m40C | leakage, mean over states (nW) | 1.425 | 0.524 |
+| fast_1p32V_m40C | delay, cell_rise (ps) | 156.8 | 107.2 |
+| fast_1p32V_m40C | delay, cell_fall (ps) | 156.6 | 98.0 |
+| fast_1p32V_m40C | internal energy of the arc, rise + fall (fJ) | 77.1 | 24.4 |
+| fast_1p32V_m40C | leakage, mean over states (nW) | 1.716 | 0.524 |

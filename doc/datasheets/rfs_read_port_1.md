@@ -29,10 +29,10 @@ whole width (y = 1.68 um), so abutting read ports share it. The pins are listed 
 
 | pin | direction | layer | capacitance at typ_1p20V_25C (fF) |
 |---|---|---|---|
-| RBL | input | Metal2 | 5.12 |
-| RBLB | input | Metal2 | 6.02 |
-| RE | input | Metal3 | 6.48 |
-| DOUT | output tristate | Metal2 | 4.52 |
+| RBL | input | Metal2 | 11.12 |
+| RBLB | input | Metal2 | 8.28 |
+| RE | input | Metal3 | 6.78 |
+| DOUT | output tristate | Metal2 | 4.66 |
 | VDD | inout | Metal1 | - |
 | VSS | inout | Metal1 | - |
 
@@ -81,15 +81,15 @@ Timing and energy are read at 96.6 ps input slew and 11.7 fF load.
 
 | arc | kind | corner | delay rise (ps) | delay fall (ps) | transition rise (ps) | transition fall (ps) |
 |---|---|---|---|---|---|---|
-| RBL -> DOUT | combinational | typ_1p20V_25C | 411.4 | 369.6 | 72.6 | 53.2 |
-| RBL -> DOUT | combinational | slow_1p08V_125C | 606.3 | 571.9 | 112.4 | 86.3 |
-| RBL -> DOUT | combinational | fast_1p32V_m40C | 271.4 | 253.0 | 47.4 | 37.0 |
-| RE -> DOUT | three_state_enable | typ_1p20V_25C | 122.0 | 80.2 | 69.2 | 52.0 |
-| RE -> DOUT | three_state_enable | slow_1p08V_125C | 175.4 | 113.0 | 107.4 | 81.0 |
-| RE -> DOUT | three_state_enable | fast_1p32V_m40C | 85.2 | 59.1 | 44.6 | 41.1 |
-| RE -> DOUT | three_state_disable | typ_1p20V_25C | -5.1 | 63.8 | 90.8 | 82.3 |
-| RE -> DOUT | three_state_disable | slow_1p08V_125C | -12.7 | 83.3 | 96.3 | 80.6 |
-| RE -> DOUT | three_state_disable | fast_1p32V_m40C | 4.7 | 49.9 | 101.1 | 85.2 |
+| RBL -> DOUT | combinational | typ_1p20V_25C | 187.3 | 192.8 | 70.9 | 56.0 |
+| RBL -> DOUT | combinational | slow_1p08V_125C | 278.5 | 284.6 | 110.2 | 90.0 |
+| RBL -> DOUT | combinational | fast_1p32V_m40C | 131.7 | 136.5 | 46.0 | 38.4 |
+| RE -> DOUT | three_state_enable | typ_1p20V_25C | 120.2 | 77.9 | 68.2 | 49.7 |
+| RE -> DOUT | three_state_enable | slow_1p08V_125C | 172.9 | 109.1 | 106.0 | 76.7 |
+| RE -> DOUT | three_state_enable | fast_1p32V_m40C | 83.9 | 57.3 | 44.0 | 39.5 |
+| RE -> DOUT | three_state_disable | typ_1p20V_25C | -3.7 | 64.5 | 110.9 | 84.9 |
+| RE -> DOUT | three_state_disable | slow_1p08V_125C | -11.3 | 83.9 | 100.0 | 82.6 |
+| RE -> DOUT | three_state_disable | fast_1p32V_m40C | 5.9 | 50.6 | 101.8 | 88.2 |
 
 The path RBL -> DOUT runs through four stages (a, the C-element, zb and the output stage),
 about 0.4 ns at typ_1p20V_25C. In a read the column's read lines arrive much more slowly
@@ -105,9 +105,9 @@ Timing and energy are read at 96.6 ps input slew and 11.7 fF load.
 
 | corner | leakage, mean over states (nW) | leakage, least and greatest (nW) | internal energy, rise + fall, by arc (fJ) |
 |---|---|---|---|
-| typ_1p20V_25C | 0.549 | 0.453 .. 0.681 | RBL -> DOUT 62.4, RE -> DOUT 14.0 |
-| slow_1p08V_125C | 1.671 | 1.177 .. 2.139 | RBL -> DOUT 48.4, RE -> DOUT 11.1 |
-| fast_1p32V_m40C | 1.425 | 1.050 .. 1.883 | RBL -> DOUT 78.2, RE -> DOUT 17.9 |
+| typ_1p20V_25C | 0.651 | 0.548 .. 0.785 | RBL -> DOUT 60.4, RE -> DOUT 14.3 |
+| slow_1p08V_125C | 2.083 | 1.403 .. 2.999 | RBL -> DOUT 47.9, RE -> DOUT 11.3 |
+| fast_1p32V_m40C | 1.716 | 1.221 .. 2.121 | RBL -> DOUT 76.6, RE -> DOUT 18.2 |
 
 ## 7. Checks and what was not characterised
 
