@@ -43,6 +43,28 @@ def test_read_port_function(request):
 
 
 # ----------------------------------------------------------------------------
+# stage delays
+# ----------------------------------------------------------------------------
+STAGES = ROOT / "benches" / "read_port_stages.sp"
+STAGE_FIGURES = ("b_rise_ps", "z_fall_ps", "dout_rise_ps", "rbl_dout_rise_ps",
+                 "b_fall_ps", "z_rise_ps", "dout_fall_ps", "rbl_dout_fall_ps")
+
+
+def test_read_port_stages():
+    """Each stage of RBL -> DOUT from the one before, at the comparison's slew and load."""
+    extracted("rfs_read_port_1")
+    f = spice.run_bench(STAGES, ["rfs_read_port_1"], spice.corners()[CORNER],
+                        ROOT / "build" / "benches" / "read_port_stages", want=STAGE_FIGURES)
+    for name in STAGE_FIGURES:
+        print(f"{CORNER} {name} = {f[name]:.1f}")
+
+    # the stages add up to the path, and each takes time
+    for path, parts in (("rbl_dout_rise_ps", STAGE_FIGURES[0:3]), ("rbl_dout_fall_ps", STAGE_FIGURES[4:7])):
+        assert all(f[n] > 0 for n in parts)
+        assert abs(sum(f[n] for n in parts) - f[path]) < 1.0
+
+
+# ----------------------------------------------------------------------------
 # drive against the kit's sg13g2_ebufn_2
 # ----------------------------------------------------------------------------
 DRIVE = ROOT / "benches" / "read_port_drive.sp"
