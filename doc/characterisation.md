@@ -61,6 +61,14 @@ per pF of load, or a 400th of the input ramp, at most 10 ps). On sg13g2_ebufn_2 
 typ_1p20V_25C this kept every delay and slew within 0.15 of signoff's tolerance (5% or 2 ps) of
 a run at a 0.5 ps step (build/characterise/try, four slews, ten loads).
 
+Each load costs a run about the same number of time points, because the step grows with the
+load. rfs_read_port_1 therefore takes six loads (1, 11.7, 23.4, 90, 180 and 300 fF), since its
+delay is straight in the load above 23.4 fF, and its edges settle 0.45 ns plus 16 ns a pF after
+the input ramp. `python3 -m rfslices.characterise --corner all --cells rfs_wl_driver_1
+rfs_read_port_1 --jobs 3` printed 20 runs a corner for it, 90.4, 97.4 and 102.7 core-seconds
+at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (4.84 core-minutes), and signoff's arcs
+check passes every point it simulates on that Liberty.
+
 ## 4. Results on kit cells
 
 The kit cells sg13g2_inv_1 and sg13g2_ebufn_2 were characterised at the three corners with the
