@@ -37,8 +37,6 @@ and the bus holders' long gates take 2.9 um of them. The size is given below.
 
 ## 4. Circuit
 
-The devices and their sizes are these (cells/rfs_read_port_1/rfs_read_port_1.cdl).
-
 The path from the read lines to DOUT has three stages. RBLB is inverted to b, a C-element on
 RBL and b pulls z to !RBL when the two agree, and the tri-state output inverts z onto DOUT.
 RBL needs no inverter of its own on the path, and the inverter a = !RBL only drives the RBL
@@ -66,6 +64,7 @@ The output devices are 95% (NMOS) and 89% (PMOS) of the widths of the kit's sg13
 PMOS, and that pSD must end below the VDD tie's contacts. The three gate tracks between the two
 devices keep 0.14 um from both (Cnt.e). A third finger does not fit the row's width beside the
 C-element.
+
 The drive bench benches/read_port_drive.sp sets the two output stages into the same loads at
 typ_1p20V_25C (tests/test_bench_read_port.py, test_read_port_drive, printed by `make test`).
 Its 20% to 80% edges are given below.
