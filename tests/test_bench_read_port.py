@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_bench_read_port.py  function bench of rfs_read_port_1
 # ----------------------------------------------------------------------------
-"""The extracted read port on a column of extracted bit cells, at typ_1p20V_25C."""
+"""The extracted read port on a column of extracted bit cells, at typ_1p20V_25C unless
+pytest's --corner names another."""
 from conftest import ROOT, extracted
 
 from rfslices import spice
@@ -16,13 +17,14 @@ FIGURES = ("dout_read1_v", "dout_read0_v", "dout_read1b_v", "rbl_dout_rise_ps",
            "dout_en1_v")
 
 
-def test_read_port_function():
+def test_read_port_function(request):
     extracted("rfs_dice_bit")
     extracted("rfs_read_port_1")
-    corner = spice.corners()[CORNER]
-    f = spice.run_bench(BENCH, ["rfs_dice_bit", "rfs_read_port_1"], corner, FOLDER, want=FIGURES)
+    corner = spice.corners()[request.config.getoption("--corner")]
+    f = spice.run_bench(BENCH, ["rfs_dice_bit", "rfs_read_port_1"], corner, FOLDER / corner.name,
+                        want=FIGURES)
     for name in FIGURES:
-        print(f"{CORNER} {name} = {f[name]:.4g}")
+        print(f"{corner.name} {name} = {f[name]:.4g}")
     vdd = corner.vdd
 
     # real reads of 1 and 0, and a read of 1 after the glitches
@@ -38,6 +40,28 @@ def test_read_port_function():
     for name in ("dout_hiz_v", "dout_hiz_read_v"):
         assert abs(f[name] - vdd / 2) < 0.1 * vdd, name
     assert f["dout_en_v"] < 0.1 * vdd and f["dout_en1_v"] > 0.9 * vdd
+
+
+# ----------------------------------------------------------------------------
+# stage delays
+# ----------------------------------------------------------------------------
+STAGES = ROOT / "benches" / "read_port_stages.sp"
+STAGE_FIGURES = ("b_rise_ps", "z_fall_ps", "dout_rise_ps", "rbl_dout_rise_ps",
+                 "b_fall_ps", "z_rise_ps", "dout_fall_ps", "rbl_dout_fall_ps")
+
+
+def test_read_port_stages():
+    """Each stage of RBL -> DOUT from the one before, at the comparison's slew and load."""
+    extracted("rfs_read_port_1")
+    f = spice.run_bench(STAGES, ["rfs_read_port_1"], spice.corners()[CORNER],
+                        ROOT / "build" / "benches" / "read_port_stages", want=STAGE_FIGURES)
+    for name in STAGE_FIGURES:
+        print(f"{CORNER} {name} = {f[name]:.1f}")
+
+    # the stages add up to the path, and each takes time
+    for path, parts in (("rbl_dout_rise_ps", STAGE_FIGURES[0:3]), ("rbl_dout_fall_ps", STAGE_FIGURES[4:7])):
+        assert all(f[n] > 0 for n in parts)
+        assert abs(sum(f[n] for n in parts) - f[path]) < 1.0
 
 
 # ----------------------------------------------------------------------------
