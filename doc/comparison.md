@@ -58,3 +58,41 @@ The load is 23.4 fF. The figures at each corner are these.
 | fast_1p32V_m40C | delay, cell_fall (ps) | 156.6 | 98.0 |
 | fast_1p32V_m40C | internal energy of the arc, rise + fall (fJ) | 77.1 | 24.4 |
 | fast_1p32V_m40C | leakage, mean over states (nW) | 1.716 | 0.524 |
+
+## 4. rfs_dice_bit and sg13g2_dlhq_1
+
+sg13g2_dlhq_1 is the kit's smallest latch, the cell that the synthesised array uses for each bit. It has no read port, while our cell drives two three-state read lines. Our least write pulse is the clean write of our Liberty (its datasheet gives the method) and the kit's is its min_pulse_width on GATE, both at 96.6 ps. Our energy is the mean of a 1 ns write of 1 and of 0 from VDD and the write lines, less leakage (`make lib`, run write-misc). The kit's is GATE's internal energy of a rise and a fall, with the mean of Q's rise and fall from GATE at 1 fF. The figures at each corner are these.
+
+| corner | figure | rfs_dice_bit | sg13g2_dlhq_1 |
+|---|---|---|---|
+| typ_1p20V_25C | area (um2) | 30.84 | 30.84 |
+| typ_1p20V_25C | least write pulse, WWL or GATE (ps) | 220.0 | 200.8 |
+| typ_1p20V_25C | leakage, mean over states (nW) | 0.198 | 0.369 |
+| typ_1p20V_25C | energy of one write that changes the bit (fJ) | 31.6 | 35.8 |
+| slow_1p08V_125C | area (um2) | 30.84 | 30.84 |
+| slow_1p08V_125C | least write pulse, WWL or GATE (ps) | 390.0 | 235.9 |
+| slow_1p08V_125C | leakage, mean over states (nW) | 0.596 | 1.701 |
+| slow_1p08V_125C | energy of one write that changes the bit (fJ) | 24.6 | 28.7 |
+| fast_1p32V_m40C | area (um2) | 30.84 | 30.84 |
+| fast_1p32V_m40C | least write pulse, WWL or GATE (ps) | 160.0 | 179.2 |
+| fast_1p32V_m40C | leakage, mean over states (nW) | 0.552 | 0.748 |
+| fast_1p32V_m40C | energy of one write that changes the bit (fJ) | 41.5 | 45.0 |
+
+## 5. rfs_plain_bit and sg13g2_dlhq_1
+
+sg13g2_dlhq_1 is the kit's smallest latch, the cell that the synthesised array uses for each bit. It has no read port, while our cell drives two three-state read lines. Our least write pulse is the clean write of our Liberty (its datasheet gives the method) and the kit's is its min_pulse_width on GATE, both at 96.6 ps. Our energy is the mean of a 1 ns write of 1 and of 0 from VDD and the write lines, less leakage (`make lib`, run write-misc). The kit's is GATE's internal energy of a rise and a fall, with the mean of Q's rise and fall from GATE at 1 fF. The figures at each corner are these.
+
+| corner | figure | rfs_plain_bit | sg13g2_dlhq_1 |
+|---|---|---|---|
+| typ_1p20V_25C | area (um2) | 30.84 | 30.84 |
+| typ_1p20V_25C | least write pulse, WWL or GATE (ps) | 150.0 | 200.8 |
+| typ_1p20V_25C | leakage, mean over states (nW) | 0.153 | 0.369 |
+| typ_1p20V_25C | energy of one write that changes the bit (fJ) | 12.0 | 35.8 |
+| slow_1p08V_125C | area (um2) | 30.84 | 30.84 |
+| slow_1p08V_125C | least write pulse, WWL or GATE (ps) | 220.0 | 235.9 |
+| slow_1p08V_125C | leakage, mean over states (nW) | 0.449 | 1.701 |
+| slow_1p08V_125C | energy of one write that changes the bit (fJ) | 9.1 | 28.7 |
+| fast_1p32V_m40C | area (um2) | 30.84 | 30.84 |
+| fast_1p32V_m40C | least write pulse, WWL or GATE (ps) | 130.0 | 179.2 |
+| fast_1p32V_m40C | leakage, mean over states (nW) | 0.439 | 0.748 |
+| fast_1p32V_m40C | energy of one write that changes the bit (fJ) | 16.2 | 45.0 |
