@@ -56,13 +56,13 @@ def test_cases_take_only_the_sensitive_junction(tmp_path):
     n = strike.read_netlist(write(tmp_path, NETLIST), "rfs_plain_bit")
     kind = strike.KINDS["rfs_plain_bit"]()
     levels = {(v, r): {"q": v, "qb": 1 - v, "wbla": 1} for v in (1, 0) for r in (0, 1)}
-    # WBLa at 0 in one state: it has no p+ junction, so that case is skipped
+    # WBLa at 0 in one state: it has no p+ junction, so that case does not exist
     levels[(0, 1)]["wbla"] = 0
-    cases, skipped = strike.single_cases(kind, n, levels)
+    cases, absent = strike.single_cases(kind, n, levels)
     by = {c.name: c.strikes for c in cases}
     assert by["q_s1_rwl0"] == (("q", "n"),) and by["q_s0_rwl0"] == (("q", "p"),)
     assert by["qb_s1_rwl1"] == (("qb", "p"),) and by["wbla_s1_rwl0"] == (("wbla", "n"),)
-    assert skipped == ["wbla_s0_rwl1"] and len(cases) == 11
+    assert absent == ["wbla_s0_rwl1"] and len(cases) == 11
 
 
 def test_dice_pairs_are_six_in_both_values():
@@ -89,9 +89,9 @@ def test_case_deck_strikes_each_junction_its_way_and_holds_a_cut_gate(tmp_path):
 # ----------------------------------------------------------------------------
 # figures
 # ----------------------------------------------------------------------------
-def study(results, skipped=()):
+def study(results, absent=()):
     d = depletion.Depths(1.2, 0.15, 0.075, 0.15, 0.17, 2.6, 0.55, 0.1)
-    return strike.Study({k: v for k, v in results.items()}, list(skipped), 10, 5.0, d)
+    return strike.Study({k: v for k, v in results.items()}, list(absent), 10, 5.0, d)
 
 
 def pair(name, strikes, q, flipped=True):

@@ -147,10 +147,11 @@ def pair_name(a: str, b: str, value: int) -> str:
 
 
 def single_cases(kind: CellKind, netlist: Netlist, levels: dict) -> tuple:
-    """(cases, skipped): each struck net in each stored value and read state, on the junction
-    its level makes sensitive (n+ at 1, p+ at 0); skipped names the nets that lack it.
+    """(cases, absent): each struck net in each stored value and read state, on the junction
+    its level makes sensitive (n+ at 1, p+ at 0); absent names the combinations whose net has
+    no such junction, so that no strike exists for them.
     levels[(value, rwl_on)][net] is 1 or 0."""
-    cases, skipped = [], []
+    cases, absent = [], []
     for value in (1, 0):
         for rwl_on in (0, 1):
             for net in struck_nets(netlist):
@@ -158,8 +159,8 @@ def single_cases(kind: CellKind, netlist: Netlist, levels: dict) -> tuple:
                 if want in netlist.junctions[net]:
                     cases.append(Case(case_name(net, value, rwl_on), value, rwl_on, ((net, want),)))
                 else:
-                    skipped.append(case_name(net, value, rwl_on))
-    return cases, skipped
+                    absent.append(case_name(net, value, rwl_on))
+    return cases, absent
 
 
 def pair_cases(kind: CellKind) -> list:
@@ -309,7 +310,7 @@ def _probe_task(args):
 @dataclass
 class Study:
     results: dict                 # case name -> (Case, search.Result)
-    skipped: list
+    absent: list
     runs: int
     cpu_s: float
     depths: depletion.Depths
@@ -332,7 +333,7 @@ def study(setup: Setup, full: bool, jobs: int, only=None) -> Study:
             levels[key] = lv
             cpu += c
             runs += 1
-        cases, skipped = single_cases(setup.kind, setup.netlist, levels)
+        cases, absent = single_cases(setup.kind, setup.netlist, levels)
         if setup.kind.pairs:
             cases += pair_cases(setup.kind)
         if only is not None:
@@ -342,7 +343,7 @@ def study(setup: Setup, full: bool, jobs: int, only=None) -> Study:
             results[case.name] = (case, res)
             cpu += c
             runs += len(res.runs)
-    return Study(results, skipped, runs, cpu, d)
+    return Study(results, absent, runs, cpu, d)
 
 
 def case_names(setup: Setup, jobs: int) -> list:
@@ -381,7 +382,7 @@ def figures(st: Study, kind: CellKind, complete: bool = True) -> list:
         out.append(("pairs_flipped", sum(r.flipped for _, r, _ in pairs)))
         out.append(("pairs_flipped_undeclared",
                     sum(r.flipped for c, r, _ in pairs if c.name not in declared)))
-    out.append(("skipped_no_junction", len(st.skipped)))
+    out.append(("cases_without_junction", len(st.absent)))
     out.append(("dx_n_um", st.depths.dx_n))
     out.append(("dx_p_um", st.depths.dx_p))
     out.append(("runs", st.runs))
@@ -440,7 +441,7 @@ def main(argv=None) -> int:
     except (StrikeError, search.SearchError, spice.SpiceError, depletion.DepletionError) as exc:
         print(f"set: {exc}", file=sys.stderr)
         return 1
-    for name in st.skipped:
+    for name in st.absent:
         print(f"* {name}: no junction that its level makes sensitive, not struck")
     for name, (case, res) in sorted(st.results.items()):
         if not res.flipped:
