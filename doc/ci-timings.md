@@ -55,11 +55,36 @@ The characterisation took 3.7 core-minutes for rfs_dice_bit, 2.4 for rfs_plain_b
 rfs_wl_driver_1 over the three corners. Signoff's own simulations in logic and arcs are not in
 the ledger; their wall time is given above.
 
+The fourth run was made at commit 3356711, with every view of the five slices, the
+demonstration block through ORFS, the SET study of the bit cells and the damaged copy
+dice_cut_wire. Both `bash .ci/run` on all 8 cores and `taskset -c 0,1 bash .ci/run` were run
+on it, each on a fresh clone with an empty HOME. Their stage times are these.
+
+| stage | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| test (`make test`, 359 tests and one listed miss, venv and pytest included) | 103 | 139 |
+| make (views, characterisation of five cells, the block, then signoff) | 380 | 1349 |
+| whole run (wall clock) | 484 | 1491 |
+
+The signoff checks that took longest on two cores were logic (667 s), arcs (635 s), spec with
+the SET benches (585 s), abutment (332 s) and routed (237 s); they run in parallel. The
+project's own ngspice runs are given below, from build/sim-ledger.tsv of each clone (CPU time
+of each run on its one thread).
+
+| stage | ngspice runs | core-minutes, 8 cores | core-minutes, 2 cores |
+|---|---|---|---|
+| test | 52 | 0.9 | 1.3 |
+| make (characterisation, stand-in benches, the SET study, the fault's copy) | 2211 | 31.5 | 33.4 |
+
+Signoff's own simulations in logic and arcs are not in the ledger. The whole two-core run used
+44.2 minutes of user CPU time and 2.2 of system time (`time` of the run), which bounds all the
+simulation in it, within the budget of 150 core-minutes. The run takes 25 minutes on two
+cores, against the specification's limit of 60.
+
 ## 2. The demonstration block
 
 `make` now runs the ORFS flow of the demonstration block before sign-off. In the run that
 doc/block.md names (`make BLOCK_CORES=4 CHAR_JOBS=4` on this 8-core machine, the flow given 4
 cores), the flow's six stages took 71 s together, and the whole `make`, with the Liberty
 already built, took 195 s of wall clock. `make test` took 104 s for 312 tests in the same
-session. The flow was not timed on 8 cores, and `taskset -c 0,1 bash .ci/run` was not run
-for this change, so its two-core time is not recorded here yet.
+session. The two runs of section 1 at commit 3356711 include the flow.
