@@ -57,12 +57,12 @@ crbl   rbl   0 {c_rbl}
 crblb  rblb  0 {c_rblb}
 
 * read-line holders, the device sizes of rfs_read_port_1's schematic
-xhna  ha  rbl  0   0   sg13_lv_nmos w=0.5u  l=0.13u
+xhna  ha  rbl  0   0   sg13_lv_nmos w=0.6u  l=0.13u
 xhpa  ha  rbl  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
 xhnka rbl ha   0   0   sg13_lv_nmos w=0.15u l=1.0u
 xhpka rbl ha   vdd vdd sg13_lv_pmos w=0.15u l=1.0u
-xhnb  hb  rblb 0   0   sg13_lv_nmos w=0.3u  l=0.13u
-xhpb  hb  rblb vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
+xhnb  hb  rblb 0   0   sg13_lv_nmos w=1.24u l=0.13u
+xhpb  hb  rblb vdd vdd sg13_lv_pmos w=1.96u l=0.13u
 xhnkb rblb hb  0   0   sg13_lv_nmos w=0.15u l=1.0u
 xhpkb rblb hb  vdd vdd sg13_lv_pmos w=0.15u l=1.0u
 

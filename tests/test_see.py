@@ -179,3 +179,16 @@ def test_two_formulas_agree_for_the_nmos_junction():
 def test_two_formulas_agree_for_the_pmos_junction():
     d = depletion.depths(1.2)
     assert d.x_n_cj == pytest.approx(d.x_n, rel=0.10)
+
+
+def test_pulse_source_delivers_its_charge_in_ngspice(tmp_path):
+    # a second method: the EXP source as the strike bench writes it, integrated by ngspice at
+    # the bench's own time step over the bench's 5 ns window
+    from rfslices import spice
+    deck = tmp_path / "pulse.sp"
+    deck.write_text("* strike pulse charge\n.include corner.inc\n.param q_fc=100 t_strike=1.8n\n"
+                    "vn n1 0 0\n" + pulse.source("istrike0", "n1", "0", "q_fc", "t_strike") + "\n"
+                    ".tran 20p 6.82n\n.meas tran q_del integ i(vn) from=0 to=6.82n\n.end\n")
+    f = spice.run_bench(deck, [], spice.corners()["typ_1p20V_25C"], tmp_path / "run", want=["q_del"])
+    # the current leaves the source's + node, so ngspice gives it negative
+    assert -f["q_del"] == pytest.approx(100e-15, rel=0.02)
