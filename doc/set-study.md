@@ -236,7 +236,7 @@ did not flip up to the bound, and its LET is the bound's.
 | rfs_plain_bit | Q | 1 | off | n+ | 15.51 | 11.94 | 21.17 | 2.67 |
 | rfs_plain_bit | Q | 1 | on | n+ | 16 | 12.14 | 21.81 | 2.76 |
 | rfs_plain_bit | QB | 0 | off | n+ | 14.76 | 11.14 | 20.28 | 2.55 |
-| rfs_plain_bit | QB | 0 | on | n+ | 15.2 | 11.36 | 20.9 | 2.62 |
+| rfs_plain_bit | QB | 0 | on | n+ | 15.18 | 11.35 | 20.9 | 2.62 |
 | rfs_plain_bit | QB | 1 | off | p+ | 31.19 | 20.39 | 43.5 | 29.3 |
 | rfs_plain_bit | QB | 1 | on | p+ | 31.52 | 20.5 | 43.96 | 29.7 |
 | rfs_plain_bit | RBL | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
@@ -250,9 +250,9 @@ did not flip up to the bound, and its LET is the bound's.
 | rfs_plain_bit | WBLa | 0 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
 | rfs_plain_bit | WBLa | 0 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
 | rfs_plain_bit | WBLa | 1 | off | n+ | 202.4 | 215.8 | 271.5 | 34.9 |
-| rfs_plain_bit | WBLa | 1 | on | n+ | 206.3 | 221.4 | 275.6 | 35.6 |
+| rfs_plain_bit | WBLa | 1 | on | n+ | 206.1 | 221.2 | 275.6 | 35.5 |
 | rfs_plain_bit | WBLBb | 0 | off | n+ | 217.7 | 213.7 | 293.9 | 37.5 |
-| rfs_plain_bit | WBLBb | 0 | on | n+ | 221 | 217.9 | 297.8 | 38.1 |
+| rfs_plain_bit | WBLBb | 0 | on | n+ | 221 | 217.7 | 297.8 | 38.1 |
 | rfs_plain_bit | WBLBb | 1 | off | n+ | > 2000 | > 2000 | > 2000 | > 345 |
 | rfs_plain_bit | WBLBb | 1 | on | n+ | > 2000 | > 2000 | > 2000 | > 345 |
 <!-- end -->
@@ -291,10 +291,10 @@ at every corner is a sensitive pair.
 
 ## 4. The run behind the tables
 
-Every figure of section 3 comes from one run: `make` on commit 27c0cd1, whose last step is
-`signoff run -j 4 signoff/rfslices.toml` with SET_JOBS=1 (one worker a bench, to share the
-machine while developing). Its build/signoff/rfslices/spec/values.csv was turned into the
-tables by `make set-doc` (python3 -m rfslices.see.report doc), with no second simulation.
+Every figure of section 3 comes from one run: `signoff run signoff/rfslices.toml --only spec`
+on commit 49ca447, after `make` had built the views, with the benches on 8 workers. Its
+build/signoff/rfslices/spec/values.csv was turned into the tables by `make set-doc`
+(python3 -m rfslices.see.report doc), with no second simulation.
 .ci/run rewrites the tables from its own run's values.csv and prints any difference.
 
 The cost of the study in that run was as follows, as each bench printed it (one ngspice
@@ -302,14 +302,16 @@ thread a run, CPU time from the run ledger).
 
 | bench | corner | ngspice runs | core-minutes |
 |---|---|---|---|
-| set_dice_bit | typ_1p20V_25C | 391 | 3.93 |
-| set_dice_bit | slow_1p08V_125C | 205 | 2.24 |
-| set_dice_bit | fast_1p32V_m40C | 207 | 2.22 |
-| set_plain_bit | typ_1p20V_25C | 257 | 2.49 |
-| set_plain_bit | slow_1p08V_125C | 201 | 1.69 |
-| set_plain_bit | fast_1p32V_m40C | 205 | 1.63 |
-| the study, all corners | | 1,466 | 14.20 |
-| dice_cut_wire_set (the faults check's copy) | typ_1p20V_25C | 424 | 4.34 |
+| set_dice_bit | typ_1p20V_25C | 391 | 3.87 |
+| set_dice_bit | slow_1p08V_125C | 205 | 2.20 |
+| set_dice_bit | fast_1p32V_m40C | 207 | 2.21 |
+| set_plain_bit | typ_1p20V_25C | 257 | 2.41 |
+| set_plain_bit | slow_1p08V_125C | 201 | 1.99 |
+| set_plain_bit | fast_1p32V_m40C | 205 | 1.99 |
+| the study, all corners | | 1,466 | 14.67 |
+
+The faults check's copy dice_cut_wire_set is not part of that run. In the `make` run on commit
+27c0cd1 it took 424 ngspice runs and 4.34 core-minutes at typ_1p20V_25C.
 
 The study stays within its budget of 30 core-minutes at all corners, and each cell within
 15. A run of the strike bench takes about 0.6 s of one core.
@@ -320,7 +322,7 @@ tests/faults/dice_cut_wire.patch cuts X2's wire to the gate of MN1 (X1's pull-do
 (X3's pull-up) in rfs_dice_bit's generator, leaving a labelled stub X2_stub. signoff plants it
 in a copy of the project twice:
 
-| fault | check | result in the run of section 4 |
+| fault | check | result in the `make` run on commit 27c0cd1 |
 |---|---|---|
 | dice_cut_wire | lvs | caught: rfs_dice_bit has 20 nets against the schematic's 19 (x2_stub reaches only the gates of MN1 and MP3) |
 | dice_cut_wire_set | spec:dice_bit_single_let (set_dice_bit at typ_1p20V_25C) | caught: single_let_min 0.488 MeV cm2/mg against the row's least of 10 |
@@ -356,6 +358,7 @@ Each kind of figure is checked once by a second method, in a test of `make test`
 | figure | second method | result | test |
 |---|---|---|---|
 | the pulse | its integral by the trapezoidal rule equals Q within 0.01 % | passes | tests/test_see.py |
+| the pulse in ngspice | the strike bench's EXP source integrated by ngspice at the bench's step (`.tran 20p`, 5 ns window): 99.3 fC delivered for 100 fC, within 2 % | passes | tests/test_see.py |
 | LET to charge | by hand: 2330 mg/cm3 x 1e-4 cm/um / 3.6 eV x q = 10.37 fC per um and MeV cm2/mg | passes | tests/test_see.py |
 | depletion depth, n+ | eps_Si / C_j(1.2 V) from CJORBOT, VBIRBOT, PBOT: 0.145 um against 0.153 um | within 10 %, passes | tests/test_see.py |
 | depletion depth, p+ | the same: 0.169 um against 0.074 um | fails, listed as miss:test_two_formulas_agree_for_the_pmos_junction | tests/test_see.py |
