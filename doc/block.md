@@ -13,7 +13,7 @@ lowest word, joined to it by abutment on RBL and RBLB. Kit cells decode WA and R
 WL drivers' predecode inputs, drive the four write lines of each column from WE and WD (one
 NAND2 a line, until rfs_write_driver_1 exists) and register DOUT on CLK.
 
-The figures are those of the `make BLOCK_CORES=4 CHAR_JOBS=4` run at commit 33369d5 on this 8-core machine (ORFS NUM_CORES=4; signoff run signoff/rfslices.toml at its end).
+The figures are those of `bash .ci/run` at commit 343a2b6 on this 8-core machine (a fresh clone; `make -j8`, ORFS NUM_CORES=8; signoff run signoff/rfslices.toml at its end).
 
 ## 2. Floorplan
 
@@ -37,7 +37,7 @@ The block's instances are counted below by kind, from build/block/6_final.def.
 | rfs_read_port_1 | 4 | 246.8 |
 | rfs_tap_edge | 8 | 29.0 |
 | rfs_wl_driver_1 | 4 | 203.2 |
-| kit fill | 2431 | 8761.7 |
+| kit fill | 2430 | 8761.7 |
 | kit logic and buffers | 43 | 328.4 |
 | kit register | 4 | 196.0 |
 | kit tie | 4 | 29.0 |
@@ -64,13 +64,13 @@ seconds from build/block/stage-times.tsv.
 
 | stage | seconds | cores |
 |---|---|---|
-| synth | 7 | 4 |
-| floorplan | 10 | 4 |
-| place | 12 | 4 |
-| cts | 7 | 4 |
-| route | 18 | 4 |
-| finish | 17 | 4 |
-| all | 71 | |
+| synth | 7 | 8 |
+| floorplan | 12 | 8 |
+| place | 58 | 8 |
+| cts | 8 | 8 |
+| route | 24 | 8 |
+| finish | 21 | 8 |
+| all | 130 | |
 
 ## 6. Timing at typ_1p20V_25C
 
@@ -104,13 +104,13 @@ Fanout     Cap    Slew   Delay    Time   Description
      6    0.02    0.05    0.13    1.35 ^ word2_wl/RWL (rfs_wl_driver_1)
                                          rwl2 (net)
                   0.05    0.00    1.35 ^ word2_bit0/RWL (rfs_dice_bit)
-     1    0.02    0.32    0.26    1.61 ^ word2_bit0/RBL (rfs_dice_bit)
+     1    0.03    0.40    0.32    1.67 ^ word2_bit0/RBL (rfs_dice_bit)
                                          rbl0 (net)
-                  0.32    0.00    1.61 ^ col0_rp/RBL (rfs_read_port_1)
-     1    0.01    0.08    0.49    2.10 ^ col0_rp/DOUT (rfs_read_port_1)
+                  0.40    0.00    1.67 ^ col0_rp/RBL (rfs_read_port_1)
+     1    0.01    0.09    0.27    1.94 ^ col0_rp/DOUT (rfs_read_port_1)
                                          q[0] (net)
-                  0.08    0.00    2.10 ^ dout[0]$_DFF_P_/D (sg13g2_dfrbpq_1)
-                                  2.10   data arrival time
+                  0.09    0.00    1.94 ^ dout[0]$_DFF_P_/D (sg13g2_dfrbpq_1)
+                                  1.94   data arrival time
 
                           5.00    5.00   clock clk (rise edge)
                           0.00    5.00   clock source latency
@@ -129,12 +129,12 @@ Fanout     Cap    Slew   Delay    Time   Description
                                   4.93   data required time
 -----------------------------------------------------------------------------
                                   4.93   data required time
-                                 -2.10   data arrival time
+                                 -1.94   data arrival time
 -----------------------------------------------------------------------------
-                                  2.84   slack (MET)
+                                  2.99   slack (MET)
 ```
 
-The same report gives `worst slack max 2.84` and `clk period_min = 2.16 fmax = 462.21`.
+The same report gives `worst slack max 2.99` and `clk period_min = 2.01 fmax = 496.57`.
 
 ## 7. Taps and sign-off
 
@@ -152,7 +152,7 @@ measurement stands in for it before routing. After routing, signoff's `routed` c
 the kit's DRC deck with its extra rules (LU.a among them) on the block's GDS, and LVS. Its
 items in the last `signoff run signoff/rfslices.toml` were:
 
-uses/rfs_dice_bit: as now drawn; uses/rfs_plain_bit: as now drawn; uses/rfs_read_port_1: as now drawn; uses/rfs_tap_edge: as now drawn; uses/rfs_wl_driver_1: as now drawn; lvs: 866 devices match; drc/KLayout: no violation.
+uses/rfs_dice_bit: as now drawn; uses/rfs_plain_bit: as now drawn; uses/rfs_read_port_1: as now drawn; uses/rfs_tap_edge: as now drawn; uses/rfs_wl_driver_1: as now drawn; lvs: 890 devices match; drc/KLayout: no violation.
 
 ## 8. Special cases
 

@@ -87,4 +87,5 @@ cores, against the specification's limit of 60.
 doc/block.md names (`make BLOCK_CORES=4 CHAR_JOBS=4` on this 8-core machine, the flow given 4
 cores), the flow's six stages took 71 s together, and the whole `make`, with the Liberty
 already built, took 195 s of wall clock. `make test` took 104 s for 312 tests in the same
-session. The two runs of section 1 at commit 3356711 include the flow.
+session. The two runs of section 1 at commit 3356711 include the flow. In the CI run at commit 343a2b6
+(8 cores, ORFS NUM_CORES=8, beside the other views' jobs) its stages took 130 s together (doc/block.md).
