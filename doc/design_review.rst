@@ -263,7 +263,7 @@ an unsound figure, and medium where a figure measures the wrong thing.
 2. Cases below the bar
 ======================
 
-Three smaller findings of the first review are kept here with their state.
+Three smaller findings of the first review, and one found later, are kept here with their state.
 
 .. list-table:: Smaller findings
    :header-rows: 1
@@ -282,3 +282,7 @@ Three smaller findings of the first review are kept here with their state.
      - The tap interval (4 columns) is sized by LU.a and LU.b in doc/template.md.
      - tests/test_taps.py; the fault tap_removed (the tap after bit 3 left out of
        rfs_rf16x8_dice), caught by drc's LU.a
+   * - The read port's datasheet gave the test column's read as the macro's.
+     - Stated as the test column's, its write lines held idle; the macro's read access is not
+       characterised.
+     - open: brief:macro:rfs_rf16x8_dice

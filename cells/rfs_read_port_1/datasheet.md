@@ -140,10 +140,11 @@ word-line driver).
 | slow_1p08V_125C | 1125 | 1077 | 1.051 | 1.562 | 5.6, 5.7 | passes |
 | fast_1p32V_m40C | 436.1 | 419.0 | 1.303 | 1.576 | 7.8, 5.6 | passes |
 
-The column read of the macro is measured apart from this bench by the bench read_column of
+The column read is measured on the test column by the bench read_column of
 signoff/rfslices.toml, on the extracted test column rfs_dice_column_16x1. There RWL and RWLB
 come from the column's own rfs_wl_driver_1, with the load of the macro's other seven bits and
-one tap on them, and DOUT carries 10 fF. The locked rows column_read_access (1.2 ns at every
+one tap on them, DOUT carries 10 fF, and the four write lines are held at VDD by an ideal
+source. The locked rows column_read_access (1.2 ns at every
 corner) and column_read_access_typ (0.75 ns) judge its slower read. Its figures, from the
 sign-off run `signoff run signoff/rfslices.toml` on commit 7a5caf6 (the bench's command.log at
 each corner), are these.
@@ -153,6 +154,12 @@ each corner), are these.
 | typ_1p20V_25C | 714.8 | 692.0 | 106.6 | 25.6 | 7.6 | 750 |
 | slow_1p08V_125C | 1170.7 | 1135.4 | 167.0 | 38.0 | 7.1 | 1200 |
 | fast_1p32V_m40C | 441.1 | 433.4 | 74.0 | 16.1 | 7.4 | 1200 |
+
+These are not the macro's read. In rfs_rf16x8_dice a write in the same cycle couples onto the
+rising read line, and DOUT's wiring to the macro's edge runs beside the neighbouring DOUT
+lines, so a read during a write fails 1.2 ns at slow_1p08V_125C and a read with no write fails
+0.75 ns at typ_1p20V_25C. The macro's read access is not characterised yet (doc/macro.md,
+section 7).
 
 Against the read port it replaces (two-finger input inverters and the C-element's gates on the
 lines, with always-on weak bus holders), this cell took 19% (typ) and 16% (slow) off the
