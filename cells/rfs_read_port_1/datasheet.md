@@ -144,8 +144,8 @@ The column read is measured on the test column by the bench read_column of
 signoff/rfslices.toml, on the extracted test column rfs_dice_column_16x1. There RWL and RWLB
 come from the column's own rfs_wl_driver_1, with the load of the macro's other seven bits and
 one tap on them, DOUT carries 10 fF, and the four write lines are held at VDD by an ideal
-source. The locked rows column_read_access (1.2 ns at every
-corner) and column_read_access_typ (0.75 ns) judge its slower read. Its figures, from the
+source. The locked rows column_read_access (1.2 ns at every corner) and
+column_read_access_typ (0.75 ns) judge its slower read. Its figures, from the
 sign-off run `signoff run signoff/rfslices.toml` on commit 7a5caf6 (the bench's command.log at
 each corner), are these.
 
